@@ -1,0 +1,63 @@
+Gisvane output compression at 2.44 GHz, maximum gain code, input stepped by 1 dB
+
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vg1 gain1 0 {vdd}
+Vg0 gain0 0 {vdd}
+
+* sweep
+.param carrier=2.44g
+.param first_dbm=-30 steps=25
+.param lead_cycles=32 step_cycles=16 window_cycles=4
+.param period={1/carrier}
+.param lead={lead_cycles*period} step_time={step_cycles*period}
+.param stop_time={lead + steps*step_time}
+.csparam period={period}
+.csparam lead={lead}
+.csparam step_time={step_time}
+.csparam first_dbm={first_dbm}
+.csparam steps={steps}
+.csparam window_cycles={window_cycles}
+.csparam stop_time={stop_time}
+
+* The level changes at the end of whole cycles, where the sine is zero, so the
+* drive stays continuous. The EMF for an available power P is sqrt(8 * 100 * P).
+Bsrc_p src_p 0 v = 0.5 * sqrt(0.8 * pow(10, (first_dbm + max(0, floor((time - lead) / step_time))) / 10)) * sin(6.283185307 * carrier * time)
+Bsrc_n src_n 0 v = -0.5 * sqrt(0.8 * pow(10, (first_dbm + max(0, floor((time - lead) / step_time))) / 10)) * sin(6.283185307 * carrier * time)
+Rsrc_p src_p in_p 50
+Rsrc_n src_n in_n 50
+
+* PA input
+Rpa out_p out_n 100
+Cpa out_p out_n 200f
+
+.include $ROOT/circuits/gisvane.spice
+X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out_p out_n x1.d1_p x1.d1_n x1.d2_p x1.d2_n
+let max_step = period / 40
+tran $&max_step $&stop_time 0 $&max_step
+
+* last whole cycles of every step
+echo "# t_start t_stop pin_dbm" > steps.txt
+let index = 0
+while index < steps
+  let t_stop = lead + (index + 1) * step_time
+  let t_start = t_stop - window_cycles * period
+  let pin = first_dbm + index
+  echo "$&t_start $&t_stop $&pin" >> steps.txt
+  let index = index + 1
+end
+wrdata compression.txt v(out_p) v(out_n)
+
+let d1_peak = max(vecmax(v(x1.d1_p)), vecmax(v(x1.d1_n)))
+let d2_peak = max(vecmax(v(x1.d2_p)), vecmax(v(x1.d2_n)))
+echo "vd1_peak_v = $&d1_peak"
+echo "vd2_peak_v = $&d2_peak"
+.endc
+.end

@@ -1,0 +1,64 @@
+* Gisvane 2.44 GHz differential driver amplifier, top level
+
+.subckt gisvane in_p in_n out_p out_n en gain1 gain0 vdd vss
+
+* input termination, 50 Ohm a side
+XRt_p in_p vss vss rppd w=10u l=1.8u
+XRt_n in_n vss vss rppd w=10u l=1.8u
+
+* gain pins
+Xlogic en gain1 gain0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
++ bias_en vdd vss gain_ctrl
+
+* neutralized pairs
+Xcore in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1 vb2 rep1 rep2
++ grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss core
+
+* interstage, primary fed from vdd, secondary biased from vb2
+Xt1 d1_p d1_n vdd g2_p g2_n ct2 xfmr l1=12n l2=1.3n k=0.6
+XCt1 d1_p d1_n cap_cmim w=8.1u l=8.1u
+
+* Rd damps the stage-2 common mode, which the neutralization leaves
+* with negative resistance from 1.7 to 4.5 GHz.
+XRd ct2 vb2 vss rppd w=4u l=0.4u
+
+* output transformer and PA interface
+Xt2 d2_p d2_n vdd out_p out_n vss xfmr l1=4.5n l2=5n k=0.6
+XRct3 vdd ct3_rc vss rppd w=10u l=0.2u
+XCct3 ct3_rc vss cap_cmim w=116u l=116u
+
+* reference and replica loops
+Xref vdd vss bias_en rep1 rep2 itail1 itail2 bias_ref
+Xota1 vdd vss bias_en rep1 vref ota1_out itail1 ota1
+Xota2 vdd vss bias_en rep2 vref ota2_out itail2 ota2
+
+* vref, ratio 0.79 puts it 0.25 V under vdd at 1.2 V
+XRvref_top vdd vref vss rhigh w=1u l=15.5u
+XRvref_bot vref vss vss rhigh w=1u l=58u
+
+* loop 1: dominant capacitor, then 20 kOhm and 10 pF to the gates
+XCloop1 ota1_out vss cap_cmim w=116u l=116u
+XRgate1 ota1_out vb1 vss rppd w=0.5u l=38u
+XCgate1 vb1 vss cap_cmim w=82u l=82u
+
+* loop 2
+XCloop2 ota2_out vss cap_cmim w=116u l=116u
+XRgate2 ota2_out vb2 vss rppd w=0.5u l=38u
+XCgate2 vb2 vss cap_cmim w=82u l=82u
+
+* supply decoupling, 40 pF
+XCdec1 vdd vss cap_cmim w=116u l=116u
+XCdec2 vdd vss cap_cmim w=116u l=116u
+
+* estimated wire loads on the RF nets
+Cw_in_p in_p vss 20f
+Cw_in_n in_n vss 20f
+Cw_d1_p d1_p vss 30f
+Cw_d1_n d1_n vss 30f
+Cw_g2_p g2_p vss 50f
+Cw_g2_n g2_n vss 50f
+Cw_d2_p d2_p vss 50f
+Cw_d2_n d2_n vss 50f
+Cw_out_p out_p vss 30f
+Cw_out_n out_n vss 30f
+.ends

@@ -1,0 +1,78 @@
+"""Gain, isolation, stability and gain steps from the four code sweeps."""
+
+import numpy as np
+import skrf
+
+from waveform import CARRIER, LOAD, MeasureError, locate, run
+
+CODES = range(4)
+BAND = (2.4e9, 2.5e9)
+SWEEP = (0.1e9, 10e9)
+
+
+def load(folder, code):
+    path = folder / f"sparam_code{code}.s2p"
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: unreadable Touchstone ({error})") from None
+
+    if network.nports != 2 or len(network.f) < 2 or np.any(np.diff(network.f) <= 0):
+        raise MeasureError(f"{path}: not a two-port sweep of rising frequency")
+    if not np.allclose(network.z0, LOAD):
+        raise MeasureError(f"{path}: reference impedance is not {LOAD:g} ohm")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: non-finite S-parameters")
+    if network.f[0] > SWEEP[0] * 1.001 or network.f[-1] < SWEEP[1] * 0.999:
+        raise MeasureError(f"{path}: sweep does not cover 0.1 to 10 GHz")
+    return network
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def s21_db(network, frequency=CARRIER):
+    # interpolate the dB value, since a straight line between complex points shrinks |S21|
+    return float(np.interp(frequency, network.f, db(network.s[:, 1, 0])))
+
+
+def worst_s12_db(network):
+    frequency = network.f
+    inside = (frequency > BAND[0]) & (frequency < BAND[1])
+    edges = np.interp(BAND, frequency, db(network.s[:, 0, 1]))
+    return max(edges.max(), db(network.s[inside, 0, 1]).max(initial=-np.inf))
+
+
+def stability(network):
+    """Rollett K and |delta| at every point of the sweep."""
+    s = network.s
+    inside = (network.f >= SWEEP[0] * 0.999) & (network.f <= SWEEP[1] * 1.001)
+    s11, s12, s21, s22 = s[inside, 0, 0], s[inside, 0, 1], s[inside, 1, 0], s[inside, 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2 * np.abs(s12 * s21))
+    return k, delta
+
+
+def measure(argv):
+    folder, _ = locate(argv, "sparam_code3.s2p")
+    networks = [load(folder, code) for code in CODES]
+    gains = [s21_db(network) for network in networks]
+    k, delta = np.concatenate([stability(network) for network in networks], axis=1)
+
+    return {
+        "gain_db": gains[3],
+        "isolation_db": max(worst_s12_db(network) for network in networks),
+        "k_min": float(k.min()),
+        "delta_max": float(delta.max()),
+        "step_high_db": gains[3] - gains[2],
+        "step_middle_db": gains[2] - gains[1],
+        "step_low_db": gains[1] - gains[0],
+    }
+
+
+if __name__ == "__main__":
+    run(measure)
