@@ -1,6 +1,6 @@
 Gisvane output compression at 2.44 GHz, maximum gain code, input stepped by 1 dB
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -9,8 +9,8 @@ Vg0 gain0 0 {vdd}
 
 * sweep
 .param carrier=2.44g
-.param first_dbm=-30 steps=25
-.param lead_cycles=32 step_cycles=16 window_cycles=4
+.param first_dbm=-30 steps=27
+.param lead_cycles=16 step_cycles=8 window_cycles=3
 .param period={1/carrier}
 .param lead={lead_cycles*period} step_time={step_cycles*period}
 .param stop_time={lead + steps*step_time}

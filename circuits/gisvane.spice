@@ -3,8 +3,8 @@
 .subckt gisvane in_p in_n out_p out_n en gain1 gain0 vdd vss
 
 * input termination, 50 Ohm a side
-XRt_p in_p vss vss rppd w=10u l=1.8u
-XRt_n in_n vss vss rppd w=10u l=1.8u
+XRt_p in_p vss vss rppd w=10u l=1.66u
+XRt_n in_n vss vss rppd w=10u l=1.66u
 
 * gain pins
 Xlogic en gain1 gain0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
@@ -20,7 +20,7 @@ XCt1 d1_p d1_n cap_cmim w=8.1u l=8.1u
 
 * Rd damps the stage-2 common mode, which the neutralization leaves
 * with negative resistance from 1.7 to 4.5 GHz.
-XRd ct2 vb2 vss rppd w=4u l=0.4u
+XRd ct2 vb2 vss rppd w=7u l=0.45u
 
 * output transformer and PA interface
 Xt2 d2_p d2_n vdd out_p out_n vss xfmr l1=4.5n l2=5n k=0.6

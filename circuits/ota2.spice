@@ -14,7 +14,7 @@ XMnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u
 * split tails, Rdeg sets Gm near 4 uS for the loop's phase margin
 XMtail_a src_a nbias vss vss sg13_lv_nmos w=4u l=2u
 XMtail_b src_b nbias vss vss sg13_lv_nmos w=4u l=2u
-XRdeg src_a src_b vss rhigh w=0.5u l=147u
+XRdeg src_a deg_b vss rhigh w=0.5u l=147u
 
 * input pair
 * Short narrow devices on purpose: their halo-raised threshold lifts Vgs - Vdsat,
@@ -38,6 +38,9 @@ XMboost_feed boost_feed itail vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XMboost_switch out boost_gate boost_feed vdd sg13_lv_pmos w=10u l=0.5u
 
 * power-down, output to vss
+* The series switch opens Rdeg, which would otherwise carry about 1.5 uA from
+* the load through both input devices into the grounded output.
+XMoff_deg deg_b en src_b vss sg13_lv_nmos w=1u l=0.13u
 XMoff_p itail en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMoff_n nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMoff_out out en_b vss vss sg13_lv_nmos w=1u l=0.13u

@@ -1,0 +1,56 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor cut, with
+its cause and the fix. Figures are from the schematic at typical unless a
+corner is named, from ``signoff sim`` runs of the bench named.
+
+Wide stage-2 device modelled with a large gate delay
+----------------------------------------------------
+
+One ``sg13_hv_nmos`` instance of 2560 um (256 fingers) gave an input
+admittance with a 36 Ohm series part and a transconductance at 2.44 GHz of
+only 10.6 - j36.8 mS, against about 88 mS at DC. The same width as sixteen
+160 um instances gave 71 - j29 mS, and 64 instances of 40 um gave nearly the
+same, so the delay belongs to how one wide instance is modelled and not to
+the device. Stage 2 is kept as sixteen 160 um slices a side.
+
+Stage-1 gain too low with 3 mA a side
+-------------------------------------
+
+With 0.375 mA a unit the interstage gave about 5 dB from the input node to
+the stage-2 gates at best, because the stage-2 gates are a lossy load (about
+3.6 pF with 12.8 mS in parallel a side). The units were doubled to 20 um and
+0.75 mA, which brought the chain to about 19 dB and the supply power to about
+36 mW, inside the 44 mW of the specification.
+
+Over-neutralized stage 1
+------------------------
+
+With Cn1 drawn as 3.7 um squares the gain read 2 dB higher, but |S12| was
+only -48 dB and K fell as Cn1 grew. The neutralization was past its null and
+the extra gain was positive feedback. Sweeping Cn1 put the |S12| null at
+about 2.8 um squares (-70 dB), which is the size used. Cn2 was swept the
+same way and set below its null (20.6 um squares), since 50% more gave K
+below 1.
+
+Poly resistor end resistance
+----------------------------
+
+Rt drawn as 1.8 squares of rppd read 53.7 Ohm and Rd drawn as 0.1 squares
+read 43 Ohm, because each end adds several ohms at these widths. Both were
+redrawn against a DC run of the kit's model at typical (Rt 1.66 um long,
+Rd 7 um wide and 0.45 um long).
+
+Touchstone output from ngspice
+------------------------------
+
+``wrs2p`` writes nothing and reports "No Rbase vector given" unless a vector
+``Rbase`` exists in the S-parameter plot, so the sparam deck sets it right
+after each ``sp`` run.
+
+Mismatch runs while designing
+-----------------------------
+
+``signoff sim`` ran the 30-sample mismatch set of the isolation row in
+parallel on every core by default. Design runs pass ``--samples 0``.

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation,
+and a second reading of the plan against the specification followed. The
+table keeps each fault that held, its severity, the fix carried into the
+design and the test or run that covers it. Severity is high where a row of
+the specification would fail at some corner and medium where a figure would
+read wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The supply-tone paths come from one 10 mV tone, so their sidebands add
+       in amplitude. The stage-1 drains sit on vdd, and at L = 0.13 um the
+       drain term alone costs -48 to -57 dBc, which puts the sum at -39 to
+       -42 dBc.
+     - high
+     - Budget by amplitude sum, stage-1 units at L = 0.18 um, and the vdd to
+       gain sensitivity printed at every corner.
+     - sidebands row at every corner, supply_tone.vdd_sensitivity_db_per_v
+   * - DR2
+     - A product of stage gains across the unmatched stage-2 gate interface
+       misses the chain gain by several dB.
+     - high
+     - The model cascades both blocks' full two-port data at 2.44 GHz.
+     - model_agreement row (the model is not built yet, listed as pending)
+   * - DR3
+     - Off units' Cc load the 25 Ohm input node and on units' output
+       conductance loads the tank, so the gain steps drift from 6 dB.
+     - high
+     - Cc about 3.5 times the unit gate capacitance, L = 0.18 um, steps
+       checked at typical first.
+     - gain_step rows at typical, steps printed at every corner
+   * - DR4
+     - One input level for the supply-tone run leaves slow_hot far below
+       0 dBm out, so the sideband reads optimistic.
+     - medium
+     - A pre-run levels the input for 0 dBm at each corner, and the run
+       fails beyond 0.2 dB.
+     - supply_tone.pout_dbm at every corner
+   * - DR5
+     - At slow_hot a five-transistor OTA cannot reach the vb2 needed by a
+       stage 2 with a large overdrive.
+     - high
+     - Stage 2 sized for an overdrive of 0.15 V or less, ota2 with a low
+       Vdsat PMOS load, OTA output headroom printed.
+     - loop2_phase_margin row, ota2_headroom project row
+   * - DR6
+     - At fast_cold the OTA inputs sit near 1.07 V, so a five-transistor
+       ota1 cannot pull vb1 down to about 0.45 V.
+     - high
+     - ota1 is an NMOS-input folded cascode.
+     - loop1_phase_margin row, ota1_headroom project row
+   * - DR7
+     - The stage-2 common mode sees the cross-coupled Cn2 as a second Cgd and
+       no load from either transformer, so it can grow at 1.7 to 4.5 GHz.
+       Differential K cannot see it, and an AC analysis gives finite numbers
+       for an unstable circuit.
+     - high
+     - Damping resistor Rd at the interstage centre tap, a local RC at the
+       output centre tap, coupled half-windings in the transformer model,
+       and a defined common-mode figure with a limit (below).
+     - cm_damping project row at every corner and code
+   * - DR8
+     - A start-up figure taken between two late samples passes a reference
+       that never started, and ngspice's transient fallback hides a failed
+       operating point.
+     - medium
+     - The error is scored against the started operating point, a second
+       case raises en late, and every bench fails on the fallback.
+     - startup row, measure/op_log.py in every RF post
+   * - DR9
+     - The 20 kOhm and 10 pF gate filter looks resistive above 0.8 MHz and
+       leaves the loops with negative phase margin.
+     - medium
+     - A dominant capacitor of about 20 pF on each OTA output, sized at
+       fast_cold.
+     - loop phase margin rows at fast_cold
+   * - DR10
+     - The common-mode check had no definition and no limit, so an
+       amplifier whose common mode grows slowly could pass every row.
+     - high
+     - The figure is the lowest damping ratio of the stage-2 gate common
+       mode over 0.1 to 10 GHz and every code, read from the phase slope
+       of the driving-point impedance at each resonance. A growing mode
+       reads below zero. The project row asks for 0.2 or more at every
+       corner.
+     - cm_damping project row
+   * - DR11
+     - A capacitance-only extraction leaves out the gate, drain and source
+       lead resistance of the wide stage-2 devices. Beside a transformer Q
+       of 10 this can cost up to 3 dB where the 1 dB margin of the
+       extracted gain row is not enough.
+     - high
+     - Lead resistances are taken from the drawn core and added in series
+       in every row that uses the extracted core. The layout is not drawn
+       yet.
+     - listed as pending with the core layout
+   * - DR12
+     - A model that compresses its input before the gain code puts the
+       1 dB point at the same input level for every code, so code 0 reads
+       several dB low in compression.
+     - medium
+     - The model compresses stage 1, applies the code's gain, then
+       compresses stage 2, and one compressed point at code 0 is compared
+       with the transistors. The model is not built yet.
+     - listed as pending with the model
+
+The common-mode figure was checked once outside CI with Rd replaced by a
+near short (an rsil strip of about 0.14 Ohm). The stage-2 common mode stayed
+damped (0.65 at typical), because the gate input of the wide hv devices is
+itself lossy at these frequencies. The row stays in place to catch any
+later change that removes that loss.
