@@ -1,39 +1,23 @@
-Gisvane bias loops: AC loop gain with the real OTAs, reference, replicas and gate loads
+Gisvane bias loops: AC loop gain of each replica loop inside the whole circuit
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+Vg1 gain1 0 {vdd}
+Vg0 gain0 0 {vdd}
 
-* vref divider, ratio 0.79
-XRvref_top vdd vref 0 rhigh w=1u l=15.5u
-XRvref_bot vref 0 0 rhigh w=1u l=58u
+* 100 Ohm differential source and the PA input
+Rs_p in_p 0 50
+Rs_n in_n 0 50
+Rpa out_p out_n 100
+Cpa out_p out_n 200f
 
-Xbias vdd 0 en rep1 rep2 itail1 itail2 bias_ref
-Xota1 vdd 0 en inp1 vref out1 itail1 ota1
-Xota2 vdd 0 en inp2 vref out2 itail2 ota2
-
-* loop breaks between each replica drain and its OTA input
+* The whole circuit as the top joins it, except that each OTA input is fed
+* through a break source from its replica drain.
+.include $ROOT/circuits/gisvane.spice
+Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd 0 gisvane_signal
+Xb bias_en rep1 rep2 inp1 inp2 vb1 vb2 vdd 0 gisvane_bias
 Vbreak1 inp1 rep1 dc 0 ac 1
 Vbreak2 inp2 rep2 dc 0 ac 0
-
-* loop 1: dominant capacitor and gate filter
-XCloop1 out1 0 cap_cmim w=116u l=116u
-XRgate1 out1 vb1 0 rppd w=0.5u l=38u
-XCgate1 vb1 0 cap_cmim w=82u l=82u
-
-* loop 2: dominant capacitor and gate filter
-XCloop2 out2 0 cap_cmim w=116u l=116u
-XRgate2 out2 vb2 0 rppd w=0.5u l=38u
-XCgate2 vb2 0 cap_cmim w=82u l=82u
-
-* stage-2 gates through the interstage centre tap, modelled as Rd
-XRd_p vb2 g2_p 0 rppd w=10u l=1u
-XRd_n vb2 g2_n 0 rppd w=10u l=1u
-
-* input terminations and drain feeds
-XRt_p in_p 0 0 rppd w=5u l=1u
-XRt_n in_n 0 0 rppd w=5u l=1u
-Xcore in_p in_n vdd vdd g2_p g2_n vdd vdd vb1 vb2 rep1 rep2
-+ vdd vdd vdd vdd 0 0 0 0 0 core
 
 .control
 * Without the transient fallback a failed operating point aborts the run
@@ -43,20 +27,22 @@ optran 1 1 1 0 10u 0
 op
 let vb1_v = v(vb1)
 let vb2_v = v(vb2)
-let vref_v = v(vref)
+let vref_v = v(xb.vref)
 
 * output branch headroom
-let ota1_fold = abs(@n.xota1.xmfold_b.nsg13_lv_pmos[vds]) - abs(@n.xota1.xmfold_b.nsg13_lv_pmos[vdss])
-let ota1_pcasc = abs(@n.xota1.xmpc_b.nsg13_lv_pmos[vds]) - abs(@n.xota1.xmpc_b.nsg13_lv_pmos[vdss])
-let ota1_ncasc = abs(@n.xota1.xmnc_b.nsg13_lv_nmos[vds]) - abs(@n.xota1.xmnc_b.nsg13_lv_nmos[vdss])
-let ota1_mirror = abs(@n.xota1.xmm_b.nsg13_lv_nmos[vds]) - abs(@n.xota1.xmm_b.nsg13_lv_nmos[vdss])
-let headroom1_mv = 1000 * min(min(ota1_fold, ota1_pcasc), min(ota1_ncasc, ota1_mirror))
-let ota2_input = abs(@n.xota2.xmin_b.nsg13_lv_nmos[vds]) - abs(@n.xota2.xmin_b.nsg13_lv_nmos[vdss])
-let ota2_load = abs(@n.xota2.xmload_b.nsg13_lv_pmos[vds]) - abs(@n.xota2.xmload_b.nsg13_lv_pmos[vdss])
-let headroom2_mv = 1000 * min(ota2_input, ota2_load)
-echo "debug tails $&@n.xota1.xmtail_b.nsg13_lv_nmos[vds] $&@n.xota1.xmtail_b.nsg13_lv_nmos[vdss] $&@n.xota2.xmtail_b.nsg13_lv_nmos[vds] $&@n.xota2.xmtail_b.nsg13_lv_nmos[vdss] idd $&i(vdd)"
+let ota1_fold = abs(@n.xb.xota1.xmfold_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota1.xmfold_b.nsg13_lv_pmos[vdss])
+let ota1_pcasc = abs(@n.xb.xota1.xmpc_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota1.xmpc_b.nsg13_lv_pmos[vdss])
+let ota1_ncasc = abs(@n.xb.xota1.xmnc_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota1.xmnc_b.nsg13_lv_nmos[vdss])
+let ota1_mirror = abs(@n.xb.xota1.xmm_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota1.xmm_b.nsg13_lv_nmos[vdss])
+let ota1_tail = abs(@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vdss])
+let headroom1_mv = 1000 * min(min(min(ota1_fold, ota1_pcasc), min(ota1_ncasc, ota1_mirror)), ota1_tail)
+let ota2_input = abs(@n.xb.xota2.xmin_b.nsg13_hv_nmos[vds]) - abs(@n.xb.xota2.xmin_b.nsg13_hv_nmos[vdss])
+let ota2_load = abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vdss])
+let ota2_tail = abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vdss])
+let headroom2_mv = 1000 * min(min(ota2_input, ota2_load), ota2_tail)
+echo "debug tails $&@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vds] $&@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vdss] $&@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vds] $&@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vdss] idd $&i(vdd)"
 echo "debug ota1 fold $&ota1_fold pcasc $&ota1_pcasc ncasc $&ota1_ncasc mirror $&ota1_mirror"
-echo "debug ota2 input $&ota2_input load $&ota2_load rep1 $&v(rep1) rep2 $&v(rep2) out1 $&v(out1) out2 $&v(out2) vref $&vref_v"
+echo "debug ota2 input $&ota2_input load $&ota2_load rep1 $&v(rep1) rep2 $&v(rep2) out1 $&v(xb.ota1_out) out2 $&v(xb.ota2_out) vref $&vref_v"
 set headroom1 = $&headroom1_mv
 set headroom2 = $&headroom2_mv
 set vb1 = $&vb1_v

@@ -1,6 +1,15 @@
 * Gisvane 2.44 GHz differential driver amplifier, top level
+*
+* The top is two halves joined at the replica and gate-bias nets, so that the
+* loop bench can break each loop at its OTA input with the real loads around it.
 
 .subckt gisvane in_p in_n out_p out_n en gain1 gain0 vdd vss
+Xsignal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vss gisvane_signal
+Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vdd vss gisvane_bias
+.ends
+
+* signal path: terminations, decoder, both pairs, transformers and decoupling
+.subckt gisvane_signal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vss
 
 * input termination, 50 Ohm a side
 XRt_p in_p vss vss rppd w=10u l=1.66u
@@ -27,25 +36,6 @@ Xt2 d2_p d2_n vdd out_p out_n vss xfmr l1=4.5n l2=5n k=0.6
 XRct3 vdd ct3_rc vss rppd w=10u l=0.2u
 XCct3 ct3_rc vss cap_cmim w=116u l=116u
 
-* reference and replica loops
-Xref vdd vss bias_en rep1 rep2 itail1 itail2 bias_ref
-Xota1 vdd vss bias_en rep1 vref ota1_out itail1 ota1
-Xota2 vdd vss bias_en rep2 vref ota2_out itail2 ota2
-
-* vref, ratio 0.79 puts it 0.25 V under vdd at 1.2 V
-XRvref_top vdd vref vss rhigh w=1u l=15.5u
-XRvref_bot vref vss vss rhigh w=1u l=58u
-
-* loop 1: dominant capacitor, then 20 kOhm and 10 pF to the gates
-XCloop1 ota1_out vss cap_cmim w=116u l=116u
-XRgate1 ota1_out vb1 vss rppd w=0.5u l=38u
-XCgate1 vb1 vss cap_cmim w=82u l=82u
-
-* loop 2
-XCloop2 ota2_out vss cap_cmim w=116u l=116u
-XRgate2 ota2_out vb2 vss rppd w=0.5u l=38u
-XCgate2 vb2 vss cap_cmim w=82u l=82u
-
 * supply decoupling, 40 pF
 XCdec1 vdd vss cap_cmim w=116u l=116u
 XCdec2 vdd vss cap_cmim w=116u l=116u
@@ -61,4 +51,28 @@ Cw_d2_p d2_p vss 50f
 Cw_d2_n d2_n vss 50f
 Cw_out_p out_p vss 30f
 Cw_out_n out_n vss 30f
+.ends
+
+* reference and replica gate-bias loops
+* The reference feeds each replica drain (rep1, rep2); each OTA senses it at
+* sense1, sense2, which the top joins to rep1, rep2.
+.subckt gisvane_bias bias_en rep1 rep2 sense1 sense2 vb1 vb2 vdd vss
+Xref vdd vss bias_en rep1 rep2 itail1 itail2 bias_ref
+Xota1 vdd vss bias_en sense1 vref ota1_out itail1 ota1
+Xota2 vdd vss bias_en sense2 vref ota2_out itail2 ota2
+
+* vref, ratio 0.79 puts it 0.25 V under vdd at 1.2 V
+XRvref_top vdd vref vss rhigh w=1u l=15.5u
+XRvref_bot vref vss vss rhigh w=1u l=58u
+
+* loop 1: dominant capacitor, then 20 kOhm and 10 pF to the gates
+XCloop1 ota1_out vss cap_cmim w=116u l=116u
+XRgate1 ota1_out vb1 vss rppd w=0.5u l=38u
+XCgate1 vb1 vss cap_cmim w=82u l=82u
+
+* loop 2
+XCloop2 ota2_out vss cap_cmim w=116u l=116u
+XRgate2 ota2_out vb2 vss rppd w=0.5u l=38u
+XCgate2 vb2 vss cap_cmim w=82u l=82u
+
 .ends

@@ -9,19 +9,21 @@ XMinv_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * bias from the current drawn out of itail
 XMpb itail itail vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XMpn nbias itail vdd vdd sg13_lv_pmos w=4u l=1u
-XMnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u
+XMnb nbias nbias vss vss sg13_lv_nmos w=16u l=2u ng=4
 
 * split tails, Rdeg sets Gm near 4 uS for the loop's phase margin
-XMtail_a src_a nbias vss vss sg13_lv_nmos w=4u l=2u
-XMtail_b src_b nbias vss vss sg13_lv_nmos w=4u l=2u
+* Four fingers of 4 um lower the tails' Vdsat to about 0.1 V.
+XMtail_a src_a nbias vss vss sg13_lv_nmos w=16u l=2u ng=4
+XMtail_b src_b nbias vss vss sg13_lv_nmos w=16u l=2u ng=4
 XRdeg src_a deg_b vss rhigh w=0.5u l=147u
 
 * input pair
-* Short narrow devices on purpose: their halo-raised threshold lifts Vgs - Vdsat,
-* so the output can sit 0.35 V below the inputs at fast_cold (vb2 near 0.7 V)
-* while the tails keep 0.1 V at slow_cold. Longer devices left saturation there.
-XMin_a load_a inp src_a vss sg13_lv_nmos w=0.3u l=0.18u
-XMin_b out inn src_b vss sg13_lv_nmos w=0.3u l=0.18u
+* Thick-oxide devices for their higher threshold: the output (vb2, 0.70 V at
+* fast_cold) sits 0.34 V below the inputs (vref), and Vgs - Vdsat of a thin
+* device left its Vds only 46 to 49 mV above Vdsat there. Wide enough that the
+* tails keep 57 mV over Vdsat at slow_cold, where the inputs are lowest.
+XMin_a load_a inp src_a vss sg13_hv_nmos w=24u l=0.45u ng=4
+XMin_b out inn src_b vss sg13_hv_nmos w=24u l=0.45u ng=4
 
 * PMOS load in weak inversion for a low Vdsat, diode on the inp side
 XMload_a load_a load_a vdd vdd sg13_lv_pmos w=8u l=1u
@@ -30,7 +32,7 @@ XMload_b out load_a vdd vdd sg13_lv_pmos w=8u l=1u
 * turn-on boost
 * A skewed pair (1:8) fires only while inp sits more than about 0.1 V above inn,
 * that is while the replica is still off, and then sources 11 uA into out.
-XMboost_tail boost_src nbias vss vss sg13_lv_nmos w=8u l=2u ng=2
+XMboost_tail boost_src nbias vss vss sg13_lv_nmos w=32u l=2u ng=8
 XMboost_inp boost_gate inp boost_src vss sg13_lv_nmos w=2u l=1u
 XMboost_ref vdd inn boost_src vss sg13_lv_nmos w=16u l=1u ng=8
 XMboost_limit boost_gate itail vdd vdd sg13_lv_pmos w=4u l=1u

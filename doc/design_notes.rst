@@ -54,3 +54,16 @@ Mismatch runs while designing
 
 ``signoff sim`` ran the 30-sample mismatch set of the isolation row in
 parallel on every core by default. Design runs pass ``--samples 0``.
+
+Loop-2 OTA input devices out of headroom at fast_cold
+------------------------------------------------------
+
+The loop bench at fast_cold (``signoff sim ... loop --corner fast_cold``,
+schematic) printed headroom2_mv = 49 mV: the OTA output sits at vb2, 0.70 V,
+while its inputs sit at vref, 1.04 V, and the thin-oxide input pair's
+Vgs - Vdsat could not span that gap with 50 mV left. A narrower thin device
+gave 46 mV. Thick-oxide inputs of 0.6 um gave 284 mV there but pushed the
+tails into triode at slow_cold (47 mV of Vds). The pair is now sg13_hv_nmos
+24 um, 0.45 um long, with the tails four times wider; the loop bench gives
+205, 57 and 68 mV at fast_cold, slow_cold and slow_hot. The headroom figure
+now includes the tail devices of both OTAs, which the first version left out.
