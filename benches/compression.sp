@@ -1,6 +1,6 @@
 Gisvane output compression at 2.44 GHz, maximum gain code, input stepped by 1 dB
 
-.options method=gear reltol=1e-4 klu
+.options reltol=1e-4 klu
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -39,7 +39,7 @@ X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 .control
 set wr_singlescale
 set wr_vecnames
-save out_p out_n x1.d1_p x1.d1_n x1.d2_p x1.d2_n
+save out_p out_n x1.xsignal.d1_p x1.xsignal.d1_n x1.xsignal.d2_p x1.xsignal.d2_n
 let max_step = period / 40
 tran $&max_step $&stop_time 0 $&max_step
 
@@ -55,9 +55,14 @@ while index < steps
 end
 wrdata compression.txt v(out_p) v(out_n)
 
-let d1_peak = max(vecmax(v(x1.d1_p)), vecmax(v(x1.d1_n)))
-let d2_peak = max(vecmax(v(x1.d2_p)), vecmax(v(x1.d2_n)))
-echo "vd1_peak_v = $&d1_peak"
-echo "vd2_peak_v = $&d2_peak"
+* highest drain voltage of each stage over the sweep, both sides printed
+let d1p = vecmax(v(x1.xsignal.d1_p))
+echo "vd1_peak_v = $&d1p"
+let d1n = vecmax(v(x1.xsignal.d1_n))
+echo "vd1_peak_v = $&d1n"
+let d2p = vecmax(v(x1.xsignal.d2_p))
+echo "vd2_peak_v = $&d2p"
+let d2n = vecmax(v(x1.xsignal.d2_n))
+echo "vd2_peak_v = $&d2n"
 .endc
 .end

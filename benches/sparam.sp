@@ -14,8 +14,8 @@ Cpa out_p out_n 200f
 X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 
 * common-mode current into both stage-2 gates, off during the S-parameter sweep
-Icm_p 0 x1.g2_p dc 0 ac 0
-Icm_n 0 x1.g2_n dc 0 ac 0
+Icm_p 0 x1.xsignal.g2_p dc 0 ac 0
+Icm_n 0 x1.xsignal.g2_n dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -62,7 +62,7 @@ foreach code 0 1 2 3
   alter v1 acmag = 0
   alter v2 acmag = 0
   ac lin 991 0.1g 10g
-  let vcm = (v(x1.g2_p) + v(x1.g2_n)) / 2
+  let vcm = (v(x1.xsignal.g2_p) + v(x1.xsignal.g2_n)) / 2
   wrdata $cmfile vcm
 end
 .endc

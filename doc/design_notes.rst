@@ -67,3 +67,24 @@ tails into triode at slow_cold (47 mV of Vds). The pair is now sg13_hv_nmos
 24 um, 0.45 um long, with the tails four times wider; the loop bench gives
 205, 57 and 68 mV at fast_cold, slow_cold and slow_hot. The headroom figure
 now includes the tail devices of both OTAs, which the first version left out.
+
+Gear integration damps the tanks
+--------------------------------
+
+The first compression and supply-tone decks used ``method=gear``. At typical
+the compression run read a small-signal gain of 18.75 dB where the chain
+(trapezoidal) read 18.90 dB, and the supply-tone levelling needed 0.2 dB more
+drive under gear than under the trapezoidal rule. Gear's numerical damping
+lowers the effective Q of the 2.44 GHz tanks. Every RF transient now uses the
+default trapezoidal rule, which also ran the supply-tone deck about a third
+faster at the same maximum step. The sideband figure moved by less than
+0.01 dB.
+
+Supply-tone run over its CPU budget
+-----------------------------------
+
+The supply-tone deck at a maximum step of 1/40 of the carrier period took
+241 s at typical against a plan of 200 s. A step of 1/30 of the period was
+slower under gear (more rejected steps) but faster under the trapezoidal
+rule, and the tone now starts after 10 ns of settling in place of 20 ns. The
+two levelling runs of 12 ns each land within 0.01 dB of 0 dBm at typical.

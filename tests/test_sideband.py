@@ -42,6 +42,36 @@ def test_am_sidebands(tmp_path, index):
     result = call(sideband, tmp_path)
     assert result["sideband_dbc"] == pytest.approx(20 * math.log10(index / 2), abs=0.01)
     assert result["pout_dbm"] == pytest.approx(0.0, abs=0.003)
+    expected = 20 / math.log(10) * index / 0.01
+    assert result["vdd_sensitivity_db_per_v"] == pytest.approx(expected, rel=0.01)
+
+
+def pm(index):
+    def output(time):
+        phase = index * np.cos(2 * np.pi * TONE * time + 0.7)
+        return AMPLITUDE * np.cos(2 * np.pi * CARRIER * time + phase)
+    return output
+
+
+def test_phase_modulation_has_no_gain_sensitivity(tmp_path):
+    write_output(tmp_path, pm(0.02))
+    result = call(sideband, tmp_path)
+    assert result["sideband_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.01)
+    assert result["vdd_sensitivity_db_per_v"] < 0.01
+
+
+@pytest.mark.parametrize("level_db", [0.25, -0.25])
+def test_output_level_off_target_fails(tmp_path, level_db):
+    scale = 10 ** (level_db / 20)
+    write_output(tmp_path, lambda time: scale * am(0.02)(time))
+    result = call(sideband, tmp_path)
+    assert result.code != 0 and not result.stdout and "dBm" in result.stderr
+
+
+def test_output_level_inside_tolerance_passes(tmp_path):
+    scale = 10 ** (0.15 / 20)
+    write_output(tmp_path, lambda time: scale * am(0.02)(time))
+    assert call(sideband, tmp_path)["pout_dbm"] == pytest.approx(0.15, abs=0.003)
 
 
 @pytest.mark.parametrize("lower, upper", [(0.01, 0.003), (0.003, 0.01)])
@@ -89,7 +119,7 @@ def test_window_past_the_data_fails(tmp_path):
 def test_command_line(tmp_path):
     write_output(tmp_path, am(0.02))
     result = command("sideband", tmp_path)
-    assert set(result.figures) == {"sideband_dbc", "pout_dbm"}
+    assert set(result.figures) == {"sideband_dbc", "pout_dbm", "vdd_sensitivity_db_per_v"}
     assert result["sideband_dbc"] == pytest.approx(-40.0, abs=0.01)
 
     (tmp_path / "window.txt").write_text("2e-08\n")
