@@ -76,7 +76,7 @@ read wrong.
      - medium
      - The error is scored against the started operating point, a second
        case raises en late, and every bench fails on the fallback.
-     - startup row, measure/op_log.py in every RF post
+     - startup row, measure/op_log.py in every bench's post script
    * - DR9
      - The 20 kOhm and 10 pF gate filter looks resistive above 0.8 MHz and
        leaves the loops with negative phase margin.

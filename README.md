@@ -31,29 +31,35 @@ gate-bias loops set both stages' currents.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C), all from the schematic
-netlists, from `signoff sim signoff/gisvane.toml BENCH --corner typ --samples 0`
-with the bench named in the first column. The core is not drawn yet, so the
-rows that the specification holds on the extracted core are judged on its
-schematic. The whole table over corners is in `build/signoff/gisvane/spec/table.md`
-after `make test`.
+All figures come from the schematic netlists. The typical column is from
+`signoff sim signoff/gisvane.toml BENCH --corner typ --samples 0` with the
+bench named in the first column, and the worst column from the `signoff run`
+that `make test` makes over the four corners (typ, slow_hot, slow_cold,
+fast_cold). The core is not drawn yet, so the rows that the specification
+holds on the extracted core are judged on its schematic.
 
-| Bench | Figure | Value | Limit |
-|---|---|---|---|
-| chain | gain at 2.44 GHz, whole circuit, code 3 | 18.9 dB | at least 12 dB |
-| chain | supply power, code 3 | 36.3 mW | at most 44 mW |
-| sparam | S21 at 2.44 GHz, code 3 | 18.97 dB | at least 12 dB |
-| sparam | highest S12, 2.4 to 2.5 GHz, every code | -63.7 dB | -30 dB or better |
-| sparam | lowest Rollett K, 0.1 to 10 GHz | 158 | above 1 |
-| sparam | highest delta, 0.1 to 10 GHz | 0.47 | below 1 |
-| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 5.20, 5.48, 5.78 dB | 5 to 7 dB |
-| sparam | stage-2 common-mode damping ratio | 1 (no resonance) | at least 0.2 |
-| compression | output 1 dB compression point | 8.1 dBm | at least 2 dBm |
-| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -44.0 dBc | -40 dBc or lower |
-| supply_tone | gain sensitivity to vdd | 10.8 dB/V | printed |
-| loop | phase margin, loop 1 and loop 2 | 72.7, 60.8 deg | at least 45 deg |
-| loop | OTA headroom (Vds - Vdsat), ota1 and ota2 | 83, 179 mV | at least 50 mV |
-| startup | reference error 2 us after the supply ramp (en early, en late) | 0.0003, 0.0014 % | at most 1 % |
+| Bench | Figure | Typical | Worst (corner) | Limit |
+|---|---|---|---|---|
+| chain | gain at 2.44 GHz, whole circuit, code 3 | 18.9 dB | 18.1 dB (slow_cold) | at least 12 dB |
+| chain | supply power, code 3 | 36.3 mW | typical only | at most 44 mW |
+| sparam | S21 at 2.44 GHz, code 3 | 18.97 dB | 18.22 dB (slow_cold) | at least 12 dB |
+| sparam | highest S12, 2.4 to 2.5 GHz, every code | -63.7 dB | -58.2 dB (slow_hot) | -30 dB or better |
+| sparam | highest S12 over 30 mismatch samples | | -63.4 dB (typ) | -30 dB or better |
+| sparam | lowest Rollett K, 0.1 to 10 GHz | 158 | 74 (slow_cold) | above 1 |
+| sparam | highest delta, 0.1 to 10 GHz | 0.47 | 0.50 (slow_hot) | below 1 |
+| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 5.20, 5.48, 5.78 dB | typical only | 5 to 7 dB |
+| sparam | stage-2 common-mode damping ratio | 1 (no resonance) | 1 | at least 0.2 |
+| compression | output 1 dB compression point | 8.1 dBm | 6.6 dBm (slow_hot) | at least 2 dBm |
+| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -44.0 dBc | -41.5 dBc (slow_cold) | -40 dBc or lower |
+| supply_tone | gain sensitivity to vdd | 10.8 dB/V | | printed |
+| loop | phase margin, loop 1 | 72.7 deg | 69.2 deg (fast_cold) | at least 45 deg |
+| loop | phase margin, loop 2 | 60.8 deg | 57.5 deg (fast_cold) | at least 45 deg |
+| loop | OTA headroom (Vds - Vdsat), ota1 | 83 mV | 62 mV (slow_hot) | at least 50 mV |
+| loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 57 mV (slow_cold) | at least 50 mV |
+| startup | reference error 2 us after the supply ramp, en early and en late | 0.0014 % | 0.0014 % (typ) | at most 1 % |
+
+The stretch sideband row (-50 dBc) is missed at every corner, and the stretch
+isolation row (-40 dB) is met at every corner.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
