@@ -27,9 +27,8 @@ optran 1 1 1 0 10u 0
 op
 let vb1_v = v(vb1)
 let vb2_v = v(vb2)
-let vref_v = v(xb.vref)
 
-* output branch headroom
+* OTA headroom, output branches and tails
 let ota1_fold = abs(@n.xb.xota1.xmfold_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota1.xmfold_b.nsg13_lv_pmos[vdss])
 let ota1_pcasc = abs(@n.xb.xota1.xmpc_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota1.xmpc_b.nsg13_lv_pmos[vdss])
 let ota1_ncasc = abs(@n.xb.xota1.xmnc_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota1.xmnc_b.nsg13_lv_nmos[vdss])
@@ -40,9 +39,6 @@ let ota2_input = abs(@n.xb.xota2.xmin_b.nsg13_hv_nmos[vds]) - abs(@n.xb.xota2.xm
 let ota2_load = abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vdss])
 let ota2_tail = abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vdss])
 let headroom2_mv = 1000 * min(min(ota2_input, ota2_load), ota2_tail)
-echo "debug tails $&@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vds] $&@n.xb.xota1.xmtail_b.nsg13_lv_nmos[vdss] $&@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vds] $&@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vdss] idd $&i(vdd)"
-echo "debug ota1 fold $&ota1_fold pcasc $&ota1_pcasc ncasc $&ota1_ncasc mirror $&ota1_mirror"
-echo "debug ota2 input $&ota2_input load $&ota2_load rep1 $&v(rep1) rep2 $&v(rep2) out1 $&v(xb.ota1_out) out2 $&v(xb.ota2_out) vref $&vref_v"
 set headroom1 = $&headroom1_mv
 set headroom2 = $&headroom2_mv
 set vb1 = $&vb1_v
@@ -57,7 +53,7 @@ meas ac ugf1 when gain1_db=0 fall=1
 meas ac phase1 find phase1_deg when gain1_db=0 fall=1
 let pm1_deg = 180 + phase1
 let dc1_db = gain1_db[0]
-echo "debug dc1_db $&dc1_db ugf1 $&ugf1"
+echo "loop1_dc_gain_db = $&dc1_db"
 set pm1 = $&pm1_deg
 
 * loop 2
@@ -71,7 +67,7 @@ meas ac ugf2 when gain2_db=0 fall=1
 meas ac phase2 find phase2_deg when gain2_db=0 fall=1
 let pm2_deg = 180 + phase2
 let dc2_db = gain2_db[0]
-echo "debug dc2_db $&dc2_db ugf2 $&ugf2"
+echo "loop2_dc_gain_db = $&dc2_db"
 set pm2 = $&pm2_deg
 
 echo "pm1_deg = $pm1"

@@ -34,7 +34,6 @@ let tail_final = @n.xa.x1.xbias.xref.xmtail1.nsg13_lv_nmos[ids]
 let ref1_final = @n.xa.x1.xbias.xref.xmiref1.nsg13_lv_pmos[ids]
 let vb1_final = v(xa.x1.vb1)
 let vb2_final = v(xa.x1.vb2)
-echo "debug started tail $&tail_final ref1 $&ref1_final vb1 $&vb1_final vb2 $&vb2_final idd $&i(vdd)"
 if abs(tail_final) < 5e-6
   echo "error: the started operating point has no reference current"
   quit 1

@@ -39,14 +39,14 @@ let t_start = t_stop - 16 * period
 foreach pass 1 2
   tran $&max_step $&t_stop 0 $&max_step
   let vout = v(out_p) - v(out_n)
-  let vin_phase = vout * cos(2 * 3.141592653589793 * 2.44e9 * time)
-  let quad_phase = vout * sin(2 * 3.141592653589793 * 2.44e9 * time)
+  let vin_phase = vout * cos(2 * pi * 2.44e9 * time)
+  let quad_phase = vout * sin(2 * pi * 2.44e9 * time)
   meas tran in_part integ vin_phase from=$&t_start to=$&t_stop
   meas tran quad_part integ quad_phase from=$&t_start to=$&t_stop
   let amplitude = 2 * sqrt(in_part^2 + quad_part^2) / (t_stop - t_start)
   let level_dbm = 10 * log10(amplitude^2 / 200 / 1e-3)
   let new_emf = $emf * 10^(-level_dbm / 20)
-  echo "debug pass $pass emf $emf level_dbm $&level_dbm"
+  echo "levelling pass $pass: emf $emf V gives $&level_dbm dBm"
   set emf = $&new_emf
   alterparam emf = $emf
   reset

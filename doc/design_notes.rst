@@ -2,15 +2,19 @@ Design notes
 ============
 
 Each entry is a failure met while building the first transistor cut, with
-its cause and the fix. Figures are from the schematic at typical unless a
-corner is named, from ``signoff sim`` runs of the bench named.
+its cause and the fix. Every figure is from the schematic at typical unless a
+corner is named. Where an entry names a bench, the figure comes from
+``signoff sim signoff/gisvane.toml BENCH --samples 0``. The device and
+resistor figures come from short probe decks that were run once while
+designing and are not kept in the repository.
 
 Wide stage-2 device modelled with a large gate delay
 ----------------------------------------------------
 
-One ``sg13_hv_nmos`` instance of 2560 um (256 fingers) gave an input
-admittance with a 36 Ohm series part and a transconductance at 2.44 GHz of
-only 10.6 - j36.8 mS, against about 88 mS at DC. The same width as sixteen
+In a probe deck that drove one stage-2 device from an AC source, one
+``sg13_hv_nmos`` instance of 2560 um (256 fingers) gave an input admittance
+with a 36 Ohm series part and a transconductance at 2.44 GHz of only
+10.6 - j36.8 mS, against about 88 mS at DC. The same width as sixteen
 160 um instances gave 71 - j29 mS, and 64 instances of 40 um gave nearly the
 same, so the delay belongs to how one wide instance is modelled and not to
 the device. Stage 2 is kept as sixteen 160 um slices a side.
@@ -21,14 +25,14 @@ Stage-1 gain too low with 3 mA a side
 With 0.375 mA a unit the interstage gave about 5 dB from the input node to
 the stage-2 gates at best, because the stage-2 gates are a lossy load (about
 3.6 pF with 12.8 mS in parallel a side). The units were doubled to 20 um and
-0.75 mA, which brought the chain to about 19 dB and the supply power to about
-36 mW, inside the 44 mW of the specification.
+0.75 mA, which brought the chain bench to about 19 dB and its supply power to
+about 36 mW, inside the 44 mW of the specification.
 
 Over-neutralized stage 1
 ------------------------
 
-With Cn1 drawn as 3.7 um squares the gain read 2 dB higher, but |S12| was
-only -48 dB and K fell as Cn1 grew. The neutralization was past its null and
+In the sparam bench, with Cn1 drawn as 3.7 um squares the gain read 2 dB
+higher, but |S12| was only -48 dB and K fell as Cn1 grew. The neutralization was past its null and
 the extra gain was positive feedback. Sweeping Cn1 put the |S12| null at
 about 2.8 um squares (-70 dB), which is the size used. Cn2 was swept the
 same way and set below its null (20.6 um squares), since 50% more gave K
@@ -39,7 +43,7 @@ Poly resistor end resistance
 
 Rt drawn as 1.8 squares of rppd read 53.7 Ohm and Rd drawn as 0.1 squares
 read 43 Ohm, because each end adds several ohms at these widths. Both were
-redrawn against a DC run of the kit's model at typical (Rt 1.66 um long,
+redrawn against a DC probe deck of the kit's model at typical (Rt 1.66 um long,
 Rd 7 um wide and 0.45 um long).
 
 Touchstone output from ngspice
@@ -76,15 +80,17 @@ the compression run read a small-signal gain of 18.75 dB where the chain
 (trapezoidal) read 18.90 dB, and the supply-tone levelling needed 0.2 dB more
 drive under gear than under the trapezoidal rule. Gear's numerical damping
 lowers the effective Q of the 2.44 GHz tanks. Every RF transient now uses the
-default trapezoidal rule, which also ran the supply-tone deck about a third
-faster at the same maximum step. The sideband figure moved by less than
-0.01 dB.
+default trapezoidal rule. The sideband figure moved by less than 0.01 dB.
 
 Supply-tone run over its CPU budget
 -----------------------------------
 
-The supply-tone deck at a maximum step of 1/40 of the carrier period took
-241 s at typical against a plan of 200 s. A step of 1/30 of the period was
-slower under gear (more rejected steps) but faster under the trapezoidal
-rule, and the tone now starts after 10 ns of settling in place of 20 ns. The
-two levelling runs of 12 ns each land within 0.01 dB of 0 dBm at typical.
+The supply-tone deck under gear at a maximum step of 1/40 of the carrier
+period took 241 s at typical against a plan of 200 s. A 40 ns trial of the
+same circuit, five variants run side by side, took 41 s under gear at 1/40,
+49 s under gear at 1/30 and 27 s under the trapezoidal rule at 1/30. The deck
+now uses the trapezoidal rule at 1/30, which took 216 s at typical with 20 ns
+of settling before the tone. The tone now starts after 10 ns, which saves
+about 3% more, and that last version was timed only inside the CI run, so
+the deck may still be a little over its budget. The two levelling runs of
+12 ns each land within 0.01 dB of 0 dBm at typical.

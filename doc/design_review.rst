@@ -114,8 +114,9 @@ read wrong.
        with the transistors. The model is not built yet.
      - listed as pending with the model
 
-The common-mode figure was checked once outside CI with Rd replaced by a
-near short (an rsil strip of about 0.14 Ohm). The stage-2 common mode stayed
-damped (0.65 at typical), because the gate input of the wide hv devices is
-itself lossy at these frequencies. The row stays in place to catch any
-later change that removes that loss.
+The common-mode figure was checked once outside CI by a sparam run at
+typical (``signoff sim signoff/gisvane.toml sparam --corner typ --samples 0``,
+schematic) with Rd replaced by a near short (an rsil strip of about
+0.14 Ohm). The stage-2 common mode stayed damped (0.65), because the gate
+input of the wide hv devices is itself lossy at these frequencies. The row
+stays in place to catch any later change that removes that loss.

@@ -43,7 +43,7 @@ def damping(frequency, impedance):
     phase = np.unwrap(np.angle(impedance))
     slope = np.gradient(phase, omega)
     peaks = np.flatnonzero((magnitude[1:-1] > magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:])) + 1
-    return [float(-1 / (omega[index] * slope[index])) if slope[index] > 0 or slope[index] < 0
+    return [float(-1 / (omega[index] * slope[index])) if slope[index] != 0
             else UNDAMPED for index in peaks]
 
 
