@@ -91,6 +91,7 @@ same circuit, five variants run side by side, took 41 s under gear at 1/40,
 49 s under gear at 1/30 and 27 s under the trapezoidal rule at 1/30. The deck
 now uses the trapezoidal rule at 1/30, which took 216 s at typical with 20 ns
 of settling before the tone. The tone now starts after 10 ns, which saves
-about 3% more, and that last version was timed only inside the CI run, so
-the deck may still be a little over its budget. The two levelling runs of
-12 ns each land within 0.01 dB of 0 dBm at typical.
+about 3% more. In the ``make test`` run on a clean clone, with the other
+benches running beside it, each corner of the deck took 224 to 247 s, so it
+stays over its budget. The first levelling run lands within 1 dB of 0 dBm at
+every corner and the second within 0.03 dB.
