@@ -16,13 +16,15 @@ Rpa out_p out_n 100
 Cpa out_p out_n 200f
 
 .include $ROOT/circuits/gisvane.spice
+.include $ROOT/circuits/core_leads.spice
 X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-echo "op_supply_ma = $&@vdd[i]"
+let op_supply_ma = -1000 * @vdd[i]
+echo "op_supply_ma = $&op_supply_ma"
 tran 5p 40n 0 10p
 wrdata chain.txt v(out_p) v(out_n) i(vdd)
 

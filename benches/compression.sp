@@ -9,7 +9,7 @@ Vg0 gain0 0 {vdd}
 
 * sweep
 .param carrier=2.44g
-.param first_dbm=-30 steps=27
+.param first_dbm=-30 steps=36
 .param lead_cycles=16 step_cycles=8 window_cycles=3
 .param period={1/carrier}
 .param lead={lead_cycles*period} step_time={step_cycles*period}
@@ -34,6 +34,7 @@ Rpa out_p out_n 100
 Cpa out_p out_n 200f
 
 .include $ROOT/circuits/gisvane.spice
+.include $ROOT/circuits/core_leads.spice
 X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 
 .control
@@ -54,15 +55,6 @@ while index < steps
   let index = index + 1
 end
 wrdata compression.txt v(out_p) v(out_n)
-
-* highest drain voltage of each stage over the sweep, both sides printed
-let d1p = vecmax(v(x1.xsignal.d1_p))
-echo "vd1_peak_v = $&d1p"
-let d1n = vecmax(v(x1.xsignal.d1_n))
-echo "vd1_peak_v = $&d1n"
-let d2p = vecmax(v(x1.xsignal.d2_p))
-echo "vd2_peak_v = $&d2p"
-let d2n = vecmax(v(x1.xsignal.d2_n))
-echo "vd2_peak_v = $&d2n"
+wrdata drains.txt v(x1.xsignal.d1_p) v(x1.xsignal.d1_n) v(x1.xsignal.d2_p) v(x1.xsignal.d2_n)
 .endc
 .end

@@ -21,25 +21,38 @@ TARGET_DBM = 0.0
 LEVEL_TOLERANCE_DB = 0.2
 
 
-def measure(argv):
-    folder, path = locate(argv, "supply_tone.txt")
+def sidebands(path, start, stop):
+    """Carrier and both sidebands of the differential output, checked for 0 dBm."""
     time, (outp, outn) = read_wrdata(path, 3)
-    start, stop = read_window(folder)
-
     output = outp - outn
     carrier = tone(time, output, start, stop, CARRIER)
     lower = tone(time, output, start, stop, CARRIER - TONE)
     upper = tone(time, output, start, stop, CARRIER + TONE)
     pout = dbm(carrier)
     if abs(pout - TARGET_DBM) > LEVEL_TOLERANCE_DB:
-        raise MeasureError(f"output level {pout:.3f} dBm is more than {LEVEL_TOLERANCE_DB} dB "
-                           f"from {TARGET_DBM} dBm")
+        raise MeasureError(f"{path}: output level {pout:.3f} dBm is more than "
+                           f"{LEVEL_TOLERANCE_DB} dB from {TARGET_DBM} dBm")
+    return carrier, lower, upper
 
-    modulation = abs(upper / carrier + np.conj(lower / carrier))
+
+def modulation(carrier, lower, upper):
+    """Amplitude and phase modulation indices behind the two sidebands."""
+    return abs(upper / carrier + np.conj(lower / carrier)), abs(upper / carrier - np.conj(lower / carrier))
+
+
+def sideband_dbc(carrier, lower, upper):
+    return float(20 * np.log10(max(abs(lower), abs(upper)) / abs(carrier)))
+
+
+def measure(argv):
+    folder, path = locate(argv, "supply_tone.txt")
+    start, stop = read_window(folder)
+    carrier, lower, upper = sidebands(path, start, stop)
+    amplitude, _ = modulation(carrier, lower, upper)
     return {
-        "sideband_dbc": float(20 * np.log10(max(abs(lower), abs(upper)) / abs(carrier))),
-        "pout_dbm": pout,
-        "vdd_sensitivity_db_per_v": float(20 / math.log(10) * modulation / TONE_PEAK_V),
+        "sideband_dbc": sideband_dbc(carrier, lower, upper),
+        "pout_dbm": dbm(carrier),
+        "vdd_sensitivity_db_per_v": float(20 / math.log(10) * amplitude / TONE_PEAK_V),
     }
 
 

@@ -2,6 +2,7 @@
 
 import numpy as np
 import skrf
+from scipy.interpolate import CubicSpline
 
 from waveform import CARRIER, LOAD, MeasureError, locate, run
 
@@ -46,6 +47,27 @@ def worst_s12_db(network):
     return max(edges.max(), db(network.s[inside, 0, 1]).max(initial=-np.inf))
 
 
+def peak_hz(network):
+    """Frequency of the highest |S21|, from a spline through the points around the top."""
+    gain = db(network.s[:, 1, 0])
+    top = int(np.argmax(gain))
+    if top < 2 or top > len(gain) - 3:
+        return float(network.f[top])
+    near = slice(top - 2, top + 3)
+    spline = CubicSpline(network.f[near], gain[near])
+    grid = np.linspace(network.f[top - 1], network.f[top + 1], 401)
+    return float(grid[np.argmax(spline(grid))])
+
+
+def ripple_db(network):
+    """Peak-to-peak |S21| over the band, band edges included."""
+    frequency = network.f
+    inside = (frequency > BAND[0]) & (frequency < BAND[1])
+    gain = np.concatenate([np.interp(BAND, frequency, db(network.s[:, 1, 0])),
+                           db(network.s[inside, 1, 0])])
+    return float(gain.max() - gain.min())
+
+
 def stability(network):
     """Rollett K and |delta| at every point of the sweep."""
     s = network.s
@@ -63,7 +85,7 @@ def measure(argv):
     gains = [s21_db(network) for network in networks]
     k, delta = np.concatenate([stability(network) for network in networks], axis=1)
 
-    return {
+    figures = {
         "gain_db": gains[3],
         "isolation_db": max(worst_s12_db(network) for network in networks),
         "k_min": float(k.min()),
@@ -71,7 +93,11 @@ def measure(argv):
         "step_high_db": gains[3] - gains[2],
         "step_middle_db": gains[2] - gains[1],
         "step_low_db": gains[1] - gains[0],
+        "peak_offset_mhz": (peak_hz(networks[3]) - CARRIER) / 1e6,
     }
+    for code, network in zip(CODES, networks):
+        figures[f"ripple_code{code}_db"] = ripple_db(network)
+    return figures
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from helpers import call, command, write_s2p
 
 COARSE = np.linspace(0.1e9, 10e9, 100)
 FINE = np.linspace(0.1e9, 10e9, 991)
+BENCH = np.linspace(0.1e9, 10e9, 496)
 AMPLIFIER = {3: 4.0, 2: 2.0, 1: 1.0, 0: 0.5}
 
 
@@ -179,9 +180,37 @@ def test_command_line(tmp_path):
     write_codes(tmp_path, FINE, amplifier(FINE))
     result = command("sparam", tmp_path)
     assert result.stdout.splitlines()[0] == "gain_db = 12.041200"
-    assert set(result.figures) == {"gain_db", "isolation_db", "k_min", "delta_max",
+    assert set(result.figures) == {"gain_db", "isolation_db", "k_min", "delta_max", "peak_offset_mhz",
+                                   "ripple_code0_db", "ripple_code1_db", "ripple_code2_db",
+                                   "ripple_code3_db",
                                    "step_high_db", "step_middle_db", "step_low_db"}
 
     (tmp_path / "sparam_code0.s2p").unlink()
     result = command("sparam", tmp_path)
     assert result.code != 0 and not result.stdout and "sparam_code0.s2p" in result.stderr
+
+
+def resonator(frequency, centre, q=4.0, peak=4.0):
+    """Second-order band-pass of the given centre and loaded Q."""
+    detune = frequency / centre - centre / frequency
+    return peak / (1 + 1j * q * detune)
+
+
+@pytest.mark.parametrize("centre", [2.31e9, 2.467e9])
+def test_peak_offset_between_points(tmp_path, centre):
+    networks = amplifier(BENCH)
+    networks[3][:, 1, 0] = resonator(BENCH, centre)
+    write_codes(tmp_path, BENCH, networks)
+    assert not np.any(np.isclose(BENCH, centre))
+    result = call(sparam, tmp_path)
+    assert result["peak_offset_mhz"] == pytest.approx((centre - 2.44e9) / 1e6, abs=1.0)
+
+
+def test_ripple_per_code(tmp_path):
+    networks = amplifier(FINE)
+    for code, slope in {0: 1.0, 1: 2.0, 2: 0.0, 3: -4.0}.items():
+        networks[code][:, 1, 0] *= 10 ** (slope * (FINE / 1e9 - 2.44) / 20)
+    write_codes(tmp_path, FINE, networks)
+    result = call(sparam, tmp_path)
+    for code, ripple in {0: 0.1, 1: 0.2, 2: 0.0, 3: 0.4}.items():
+        assert result[f"ripple_code{code}_db"] == pytest.approx(ripple, abs=1e-4)
