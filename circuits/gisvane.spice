@@ -4,12 +4,15 @@
 * loop bench can break each loop at its OTA input with the real loads around it.
 
 .subckt gisvane in_p in_n out_p out_n en gain1 gain0 vdd vss
-Xsignal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vss gisvane_signal
+Xsignal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vdd vdd vss gisvane_signal
 Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vdd vss gisvane_bias
 .ends
 
 * signal path: terminations, decoder, both pairs, transformers and decoupling
-.subckt gisvane_signal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vss
+* The two centre-tap feeds have their own supply pins (vdd_s1, vdd_s2), which the
+* top joins to vdd, so that a bench can put the supply tone on one path alone.
+.subckt gisvane_signal in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2
++ vdd vdd_s1 vdd_s2 vss
 
 * input termination, 50 Ohm a side
 XRt_p in_p vss vss rppd w=10u l=1.66u
@@ -19,36 +22,48 @@ XRt_n in_n vss vss rppd w=10u l=1.66u
 Xlogic en gain1 gain0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + bias_en vdd vss gain_ctrl
 
-* neutralized pairs
+* neutralized pairs, with the lead resistance of the drawn core in series
+* at its ports (circuits/core_leads.spice, which the decks include)
 Xcore in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1 vb2 rep1 rep2
-+ grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss core
++ grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss core_leads
 
-* interstage, primary fed from vdd, secondary biased from vb2
-Xt1 d1_p d1_n vdd g2_p g2_n ct2 xfmr l1=12n l2=1.3n k=0.6
-XCt1 d1_p d1_n cap_cmim w=8.1u l=8.1u
+* stage-1 drain feed
+* The thin-oxide drains must stay under 1.5 V up to the 1 dB point, so the
+* centre tap sits about 0.26 V below vdd. Rfeed1 is about 22 Ohm, drawn
+* 100 um wide for half the current density of a 50 um strip.
+XRfeed1 vdd_s1 vdd1 vss rppd w=100u l=8u
+XCdec1 vdd1 vss cap_cmim w=116u l=116u
+Xkeeper vdd1 vb1 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss keeper
+
+* interstage, primary fed from vdd1, secondary biased from vb2
+* A 6.5 nH primary keeps the tank resistance low against the on units'
+* output resistance, which sets the top gain step.
+Xt1 d1_p d1_n vdd1 g2_p g2_n ct2 xfmr l1=6.5n l2=1.3n k=0.6
+XCt1 d1_p d1_n cap_cmim w=10u l=10u
 
 * Rd damps the stage-2 common mode, which the neutralization leaves
 * with negative resistance from 1.7 to 4.5 GHz.
 XRd ct2 vb2 vss rppd w=7u l=0.45u
 
 * output transformer and PA interface
-Xt2 d2_p d2_n vdd out_p out_n vss xfmr l1=4.5n l2=5n k=0.6
-XRct3 vdd ct3_rc vss rppd w=10u l=0.2u
+Xt2 d2_p d2_n vdd_s2 out_p out_n vss xfmr l1=4.5n l2=5n k=0.6
+XRct3 vdd_s2 ct3_rc vss rppd w=10u l=0.2u
 XCct3 ct3_rc vss cap_cmim w=116u l=116u
 
 * supply decoupling, 40 pF
-XCdec1 vdd vss cap_cmim w=116u l=116u
 XCdec2 vdd vss cap_cmim w=116u l=116u
+XCdec3 vdd vss cap_cmim w=116u l=116u
 
-* estimated wire loads on the RF nets
-Cw_in_p in_p vss 20f
-Cw_in_n in_n vss 20f
-Cw_d1_p d1_p vss 30f
-Cw_d1_n d1_n vss 30f
-Cw_g2_p g2_p vss 50f
-Cw_g2_n g2_n vss 50f
-Cw_d2_p d2_p vss 50f
-Cw_d2_n d2_n vss 50f
+* estimated wire loads on the RF nets outside the drawn core, from its
+* edge to the terminations and transformers
+Cw_in_p in_p vss 10f
+Cw_in_n in_n vss 10f
+Cw_d1_p d1_p vss 15f
+Cw_d1_n d1_n vss 15f
+Cw_g2_p g2_p vss 25f
+Cw_g2_n g2_n vss 25f
+Cw_d2_p d2_p vss 25f
+Cw_d2_n d2_n vss 25f
 Cw_out_p out_p vss 30f
 Cw_out_n out_n vss 30f
 .ends
@@ -72,7 +87,9 @@ XCgate1 vb1 vss cap_cmim w=82u l=82u
 
 * loop 2
 XCloop2 ota2_out vss cap_cmim w=116u l=116u
-XRgate2 ota2_out vb2 vss rppd w=0.5u l=38u
-XCgate2 vb2 vss cap_cmim w=82u l=82u
+* Cn2 and Cgd couple the drains' supply ripple onto the gates in common mode,
+* so vb2 carries 40 pF, with 5 kOhm keeping the filter's corner.
+XRgate2 ota2_out vb2 vss rppd w=0.5u l=9.5u
+XCgate2 vb2 vss cap_cmim w=164u l=164u
 
 .ends
