@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 chain: venv
 	signoff sim $(SIGNOFF) chain --corner typ --samples 0
 
-test: venv pytest logic netlist signoff
+test: venv layout pytest logic netlist signoff
 
 venv: $(VENV)/.installed
 
@@ -32,7 +32,30 @@ netlist:
 	yosys -q -c scripts/gain_ctrl.tcl
 	git diff --exit-code circuits/gain_ctrl.spice
 
+# core layout and its lead netlist, and the picture of it
+.PHONY: layout layout_picture
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py
+
+layout_picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(SIGNOFF)
+
+# design runs outside CI: the supply tone by path, and the crossings of the
+# specification's ranges, each in its own folder under build/
+.PHONY: supply_split crossings
+CROSSINGS := fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
+
+supply_split: venv layout
+	signoff sim benches/design.toml supply_split --corner slow_cold --samples 0 --out build/supply_split
+
+crossings: venv layout
+	signoff sim benches/design.toml sparam compression supply_tone startup loop chain \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
