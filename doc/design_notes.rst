@@ -95,3 +95,94 @@ about 3% more. In the ``make test`` run on a clean clone, with the other
 benches running beside it, each corner of the deck took 224 to 247 s, so it
 stays over its budget. The first levelling run lands within 1 dB of 0 dBm at
 every corner and the second within 0.03 dB.
+
+Stage-1 drains over the lv maximum
+----------------------------------
+
+With the primary centre tap on vdd, the compression bench put the stage-1
+drain peak at the 1 dB point at 1.67 V at typical, against the 1.5 V
+drain-source maximum of the lv model card. A 12 nH to 1.3 nH interstage
+steps the stage-2 gate swing up about three times onto drains that already
+sit at vdd. Lowering the ratio alone would have cost about 5 dB of gain at
+typical and 10 dB at fast_cold, where only 0.18 V of swing is left above a
+1.32 V supply. The primary now has 6.5 nH, and its centre tap (vdd1) is fed
+through Rfeed1, about 22 Ohm, with its own 20 pF of decoupling. At fast_cold
+the peak is 1.41 V at code 3 and at code 2. Codes 1 and 0 do not reach
+1 dB of compression within the sweep (up to +5 dBm available), so their
+peaks are not measured. These figures come from
+``signoff sim signoff/gisvane.toml compression --corner fast_cold
+--samples 0`` on the schematic, with the gain pins of a copy of the deck set
+for code 2.
+
+Feed drop that moved with the gain code
+---------------------------------------
+
+The first feed resistor dropped a voltage proportional to the current of
+the units that are on, so at code 2 the drains sat 0.12 V higher than at
+code 3, and a hand calculation put the fast_cold peak at 1.55 V there. A
+keeper (circuits/keeper.spice) now draws each off group's current from
+vdd1 through a device of the group's width with its gate on vb1, so the
+drop holds at every code. The keeper also lifted the top gain step at
+ff, 85 C, 1.08 V from 5.23 to 5.58 dB, because every code now sees the same
+drain voltage.
+
+Gain step and tank centring
+---------------------------
+
+The 12 nH primary loaded by the on units' output resistance gave steps of
+5.20, 5.48 and 5.78 dB, and the code-3 response peaked 157 MHz below
+2.44 GHz at typical. The 6.5 nH primary lowers the tank resistance, and a
+10 um trim capacitor (150 fF) across the drains centres the response.
+The sparam bench at typical (schematic) gave steps of 6.22, 6.13 and
+6.13 dB, a peak 1.9 MHz above 2.44 GHz and 0.08 dB of ripple over 2.4 to
+2.5 GHz at code 3, for 16.85 dB of gain (18.97 dB before).
+
+Supply-tone sidebands by path
+-----------------------------
+
+The supply_split bench of benches/design.toml (``make supply_split``) puts
+the 10 mV, 10 MHz tone on one supply pin at a time and scores one tone
+period at 0 dBm out. At slow_cold, schematic, before any change to the
+gate bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Sideband (dBc)
+     - Of which AM (dBc)
+   * - output centre tap
+     - -46.0
+     - -46.0
+   * - stage-1 feed
+     - -52.0
+     - -53.2
+   * - rest of vdd (logic, decoupling)
+     - -74.6
+     - -75.4
+   * - bias blocks
+     - -74.4
+     - -75.2
+
+Both drain paths are amplitude modulation, with the same phase, so they add.
+The phase modulation is 10 to 40 dB lower, so tank detuning is not the
+cause. Cn2 and Cgd couple the drains' ripple onto the stage-2 gates in
+common mode, and with only 10 pF at vb2 that moves the stage-2 current more
+than the drain voltage does. Three attempts were made on the stretch row
+(-50 dBc), each scored by ``signoff sim signoff/gisvane.toml supply_tone
+--corner slow_cold --samples 0`` and the split bench at slow_cold, on the
+schematic:
+
+1. vb2 filter capacitor from 10 to 40 pF, with Rgate2 from 20 to 5 kOhm to
+   keep its corner: -44.9 dBc (from -42.2), output tap -50.7 dBc, stage-1
+   feed -51.7 dBc. Kept.
+2. vb2 filter capacitor 80 pF and Rgate2 2.5 kOhm: -45.7 dBc, output tap
+   -52.1 dBc, stage-1 feed -51.6 dBc. Not kept, since it doubles the filter's
+   area for 0.8 dB.
+3. As 2, with the interstage tuned 31 MHz high at typical, so that the
+   detuning term opposes the current term: -45.9 dBc. Not kept.
+
+What is left in both drain paths is the current's own dependence on the
+drain voltage, which only longer devices or a regulated drain supply with
+rejection at 10 MHz would reduce. The stretch row stays missed, and the
+-40 dBc row keeps 4.9 dB of margin at slow_cold, its worst corner.

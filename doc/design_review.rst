@@ -3,6 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation,
 and a second reading of the plan against the specification followed. The
+first transistor cut was then read as netlists and waveforms (DR13 to
+DR16), and the change that repaired it, which adds a supply feed, was read
+against the specification and the plan alone (DR17 to DR20). The
 table keeps each fault that held, its severity, the fix carried into the
 design and the test or run that covers it. Severity is high where a row of
 the specification would fail at some corner and medium where a figure would
@@ -113,6 +116,74 @@ read wrong.
        compresses stage 2, and one compressed point at code 0 is compared
        with the transistors. The model is not built yet.
      - listed as pending with the model
+   * - DR13
+     - At the output 1 dB compression point the thin-oxide stage-1 drains
+       peak at 1.67 V at typical and higher at fast_cold, over the 1.5 V
+       drain-source maximum of the lv model card, because the interstage
+       steps the stage-2 gate swing up about three times onto drains at
+       vdd.
+     - high
+     - Interstage primary from 12 to 6.5 nH, and the primary centre tap fed
+       through Rfeed1 (about 22 Ohm) with its own 20 pF, so the drains sit
+       about 0.26 V below vdd.
+     - stage1_voltage and stage2_voltage project rows on the compression
+       bench at every corner
+   * - DR14
+     - The code-3 response peaked at 2.28 GHz at typical and 2.20 GHz at
+       fast_cold, so 2.44 GHz sat on the upper skirt with 0.7 to 1.1 dB of
+       ripple over the band.
+     - medium
+     - The 6.5 nH primary with a 150 fF trim capacitor centres the peak.
+       The sparam bench prints the peak's offset and the ripple of every
+       code.
+     - tank_centring project row at typical, ripple printed at every corner
+   * - DR15
+     - Both drain supplies carry the 10 MHz tone into the carrier as AM, and
+       the worst corner read -41.5 dBc against -40 dBc.
+     - medium
+     - A bench that puts the tone on one supply path at a time found the
+       stage-2 gate coupling, through Cn2 and Cgd, as the largest term. The
+       vb2 filter capacitor grew from 10 to 40 pF. The stretch row is still
+       missed after three attempts, which the design notes record.
+     - sidebands and sidebands_stretch rows, supply_split bench in
+       benches/design.toml
+   * - DR16
+     - The on units' output resistance loaded the interstage tank, so the
+       top step read 5.20 dB at typical and 4.74 dB at ff, 85 C, 1.08 V.
+     - medium
+     - Lower tank resistance from the 6.5 nH primary, and a drain level that
+       holds at every code (DR17).
+     - gain_step rows at typical, the mismatch step rows, crossings run
+   * - DR17
+     - With the feed resistor alone, the drop follows the current of the
+       units that are on, so at code 2 the drains sit about 0.12 V higher
+       than at code 3, and the fast_cold peak reaches about 1.55 V.
+     - high
+     - A keeper draws each off group's current from the feed node through
+       a device of the group's width biased from vb1.
+     - compression at fast_cold and code 2, once outside CI (design notes)
+   * - DR18
+     - The supply tone was checked only at the four corners, while the
+       drains sit lowest at ss, 85 C, 1.08 V with fast passives, where the
+       output conductance moves most with the drain voltage.
+     - medium
+     - The crossings run includes that case, and the split bench reports
+       the stage-1 share.
+     - crossings run (design notes)
+   * - DR19
+     - The feed resistor carries up to about 19 mA at ss, 85 C with fast
+       passives, 0.39 mA per um of a 50 um strip, with no rating given.
+     - medium
+     - Drawn 100 um wide, which halves the current density.
+     - netlist
+   * - DR20
+     - The stage-1 replica's drain is regulated to 0.79 vdd while the main
+       drains sit at vdd less the feed drop, a few percent of systematic
+       current error at the corners.
+     - low
+     - None. With a 0.26 V drop the two differ by less than 0.05 V at every
+       corner.
+     - chain and sparam rows at every corner
 
 The common-mode figure was checked once outside CI by a sparam run at
 typical (``signoff sim signoff/gisvane.toml sparam --corner typ --samples 0``,
