@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 chain: venv
 	signoff sim $(SIGNOFF) chain --corner typ --samples 0
 
-test: venv layout pytest logic netlist signoff
+test: venv extract pytest logic netlist signoff
 
 venv: $(VENV)/.installed
 
@@ -33,12 +33,17 @@ netlist:
 	git diff --exit-code circuits/gain_ctrl.spice
 
 # core layout and its lead netlist, and the picture of it
-.PHONY: layout layout_picture
+.PHONY: layout extract layout_picture
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py
+
+# Magic's netlist of the core, with its RF fingers joined into the schematic's devices
+extract: layout
+	signoff extract signoff/core.toml core
+	python3 layout/rf_devices.py build/extracted/core.spice build/extracted/core_rf.spice
 
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
@@ -47,15 +52,16 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(SIGNOFF)
+	signoff run signoff/core.toml
 
 # design runs outside CI: the supply tone by path, and the crossings of the
 # specification's ranges, each in its own folder under build/
 .PHONY: supply_split crossings
 CROSSINGS := fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
 
-supply_split: venv layout
+supply_split: venv extract
 	signoff sim benches/design.toml supply_split --corner slow_cold --samples 0 --out build/supply_split
 
-crossings: venv layout
+crossings: venv extract
 	signoff sim benches/design.toml sparam compression supply_tone startup loop chain \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings
+		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings

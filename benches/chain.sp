@@ -1,5 +1,8 @@
 Gisvane whole chain at maximum code, 40 ns transient at -25 dBm
 
+* KLU, since the extracted core is simulated finger by finger
+.options klu
+
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vg1 gain1 0 {vdd}

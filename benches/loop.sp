@@ -1,5 +1,8 @@
 Gisvane bias loops: AC loop gain of each replica loop inside the whole circuit
 
+* KLU, since the extracted core is simulated finger by finger
+.options klu
+
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vg1 gain1 0 {vdd}

@@ -1,4 +1,7 @@
-Gisvane S-parameters, common-mode damping and noise at every gain code
+Gisvane S-parameters and common-mode damping at every gain code
+
+* KLU, since the extracted core is simulated finger by finger
+.options klu
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

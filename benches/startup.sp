@@ -1,6 +1,6 @@
 Gisvane bias start-up: 10 us supply ramp, en tied high or raised after the ramp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * The whole circuit with its RF ports terminated, as a macro for the two cases
 .include $ROOT/circuits/gisvane.spice

@@ -29,24 +29,28 @@ Xcore in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1 vb2 rep1 rep2
 
 * stage-1 drain feed
 * The thin-oxide drains must stay under 1.5 V up to the 1 dB point, so the
-* centre tap sits about 0.26 V below vdd. Rfeed1 is about 22 Ohm, drawn
-* 100 um wide for half the current density of a 50 um strip.
-XRfeed1 vdd_s1 vdd1 vss rppd w=100u l=8u
+* centre tap sits about 0.29 V below vdd, which holds the peak under 1.5 V
+* at ff, -20 C, 1.32 V with high-resistance passives. Rfeed1 is about 25 Ohm,
+* drawn 100 um wide for half the current density of a 50 um strip.
+XRfeed1 vdd_s1 vdd1 vss rppd w=100u l=9u
 XCdec1 vdd1 vss cap_cmim w=116u l=116u
 Xkeeper vdd1 vb1 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss keeper
 
 * interstage, primary fed from vdd1, secondary biased from vb2
 * A 6.5 nH primary keeps the tank resistance low against the on units'
-* output resistance, which sets the top gain step.
-Xt1 d1_p d1_n vdd1 g2_p g2_n ct2 xfmr l1=6.5n l2=1.3n k=0.6
+* output resistance, which sets the top gain step. The 1.2 nH secondary
+* tunes with the stage-2 gates and the 0.55 pF a side that the extracted
+* gate bus adds.
+Xt1 d1_p d1_n vdd1 g2_p g2_n ct2 xfmr l1=6.5n l2=1.2n k=0.6
 XCt1 d1_p d1_n cap_cmim w=10u l=10u
 
 * Rd damps the stage-2 common mode, which the neutralization leaves
 * with negative resistance from 1.7 to 4.5 GHz.
 XRd ct2 vb2 vss rppd w=7u l=0.45u
 
-* output transformer and PA interface
-Xt2 d2_p d2_n vdd_s2 out_p out_n vss xfmr l1=4.5n l2=5n k=0.6
+* output transformer and PA interface; the 4.2 nH primary tunes with the
+* stage-2 drains, Cn2 and the 0.5 pF a side of the extracted drain bus
+Xt2 d2_p d2_n vdd_s2 out_p out_n vss xfmr l1=4.2n l2=5n k=0.6
 XRct3 vdd_s2 ct3_rc vss rppd w=10u l=0.2u
 XCct3 ct3_rc vss cap_cmim w=116u l=116u
 

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first transistor cut, with
-its cause and the fix. Every figure is from the schematic at typical unless a
-corner is named. Where an entry names a bench, the figure comes from
+Each entry is a failure met while building the design, with its cause and
+the fix. Every figure is from the schematic at typical unless a corner or the
+extracted core is named. Where an entry names a bench, the figure comes from
 ``signoff sim signoff/gisvane.toml BENCH --samples 0``. The device and
 resistor figures come from short probe decks that were run once while
 designing and are not kept in the repository.
@@ -186,3 +186,105 @@ What is left in both drain paths is the current's own dependence on the
 drain voltage, which only longer devices or a regulated drain supply with
 rejection at 10 MHz would reduce. The stretch row stays missed, and the
 -40 dBc row keeps 4.9 dB of margin at slow_cold, its worst corner.
+
+Lead resistance of the first drawing
+------------------------------------
+
+The first drawing of the core reached the stage-2 gates through one Via1 cut
+on each slice's gate ring and a 2 by 1 um via stack, and layout/core.py
+took every bus as its whole current carried to the device at the mean
+distance from the port. That gave 1.29 Ohm on each stage-2 gate, 1.1 Ohm on
+each stage-1 drain, 0.47 Ohm on each stage-2 drain and 0.59 Ohm at vss, and
+the sparam bench at typical (schematic with these leads) read 14.75 dB
+against 16.85 dB without them; the gate leads alone cost 1.7 dB. The drop
+across the vss lead also took ota1's headroom at slow_hot to 45 mV. The
+script now draws a row of Via1 cuts along each gate ring's bar under a strap
+as wide as the fingers, via stacks as large as the spacing to the buses
+allows, wider combs, Metal5 ties between the stage-1 units that close each
+unit's difference current locally, and a wider Metal3 and Metal4 vss strap
+under stage 2. It gives each bus the resistance that dissipates the same
+power when its devices draw equal currents. The leads are now 0.22 Ohm at
+each stage-2 gate, 0.60 Ohm at each stage-1 drain, 0.20 Ohm at each stage-2
+drain and 0.20 Ohm at vss, and the sparam bench at typical (schematic with
+the new leads) read 16.33 dB. DRC and LVS of the new drawing are clean
+(``signoff run signoff/core.toml --only drc,lvs``).
+
+Extracted core simulated finger by finger
+-----------------------------------------
+
+Magic's netlist of the drawn core has one device for every finger: 322
+thin-oxide and 546 thick-oxide fingers, 240 of the thin-oxide ones without
+rfmode=1, since signoff attaches it only where a finger's gate net kept its
+schematic name. With it, ``signoff sim signoff/gisvane.toml sparam --corner
+typ --samples 0`` read 22.3 dB of gain, -93.5 dB of isolation, steps of 5.29,
+5.60 and 5.79 dB and a peak 53 MHz low, and took 9 min 10 s under the
+default solver and 84 s under KLU. The compression bench took 10 min 37 s
+against 75 s, and the supply-tone bench had not finished its first levelling
+run after 6 min and was stopped, which puts the sign-off run far over its
+30 minutes. Setting rfmode=0 on the stage-1 units of the schematic moved the
+gain by only 0.6 dB, so most of the 5 dB lies in how single fingers are
+modelled (their junctions and the missing finger count), the same kind of
+error as the wide instance in the first entry. layout/rf_devices.py now
+joins the fingers that share their four nets into devices of the
+schematic's finger count, with rfmode=1 and their summed junction areas,
+drops the shorted dummies and keeps every capacitor of the extraction; the
+rows of signoff/gisvane.toml simulate that netlist (``make extract``). The
+core's own isolation row in signoff/core.toml stays on Magic's netlist as it
+is.
+
+Tanks tuned low on the extracted core
+-------------------------------------
+
+The extraction puts 0.55 pF from each stage-2 gate bus and 0.50 pF from
+each stage-2 drain bus to vss, and 0.13 pF from each drain bus to its own
+gate bus, against the 25 fF that the schematic had estimated for each. On the
+extracted core (joined fingers) the sparam bench at typical read 17.48 dB, a
+code-3 peak 67 MHz below 2.44 GHz and steps of 5.78, 5.85 and 5.98 dB.
+Four trims, each one sparam run at typical on the extracted core:
+
+- interstage secondary 1.3 to 1.2 nH: peak -11.2 MHz, steps 5.84, 5.91 and
+  6.03 dB, 17.36 dB;
+- output primary 4.5 to 4.2 nH: peak -58.1 MHz, 17.83 dB;
+- both: peak -3.6 MHz, steps 5.85, 5.91 and 6.03 dB, 17.73 dB, kept;
+- trim capacitor 10 to 6 um with the output primary at 4.2 nH: peak
+  +42.8 MHz, steps 6.29, 6.17 and 6.17 dB, 16.83 dB.
+
+Crossings
+---------
+
+``make crossings`` runs the sparam, compression, supply_tone, startup, loop
+and chain benches of benches/design.toml at ff, 85 C, 1.08 V
+(fast_hot_low), ff, 85 C, 1.32 V (fast_hot_high), ss, 85 C, 1.08 V with
+res, cap and hbt at bcs (slow_passives_fast) and ff, -20 C, 1.32 V at wcs
+(fast_passives_slow), on the extracted core. Its first run on the extracted
+core, before the two mends below, missed three rows:
+
+- stage1_voltage: 1.507 V at fast_passives_slow. Rfeed1 from 8 to 9 um
+  long (about 25 Ohm) gave 1.480 V there, 1.424 V at fast_cold, and an
+  output 1 dB point of 6.0 dBm at slow_hot, in four compression runs at
+  those corners.
+- ota1_headroom: 47.7 mV at slow_passives_fast, on the fold sources, with
+  64.7 mV on the cascodes; vb1 sits at 0.71 V there, which leaves 0.37 V for
+  the two PMOS. A longer Rpc alone (6 um) moved the shortfall to the
+  cascodes (39.8 mV there, 44.9 mV at slow_hot). Twice the PMOS widths at
+  the same currents gave 49.8 mV; with Rpc at 5.5 um the lowest of the four
+  corners and four crossings is 57.6 mV, at slow_passives_fast, in one loop
+  run over all eight.
+- supply_power: 59.3 mW at fast_hot_high, against 44 mW. The specification
+  holds the supply power at typical only, so this is a figure for the
+  datasheet, not a miss.
+
+The second run of the same command, after both mends, met every row at the
+four crossings but the two held at typical only: supply_power (59.05 mW at
+fast_hot_high) and tank_centring (the code-3 peak between -114 and +17 MHz,
+-114 MHz at fast_hot_low). Its worst figures: gain 15.22 dB at
+slow_passives_fast, gain steps from 5.20 dB (the top step at fast_hot_low)
+to 6.28 dB, output 1 dB point 6.69 dBm at slow_passives_fast, stage-1
+peak 1.480 V and stage-2 peak 2.33 V, isolation -62.1 dB and Rollett K 66
+at fast_passives_slow, sideband -44.3 dBc at fast_passives_slow (4.3 dB
+inside -40 dBc, and the stretch -50 dBc missed at all four), ota1 headroom
+57.6 mV and ota2 headroom 56.1 mV at slow_passives_fast, phase margins of
+71.3 and 80.4 degrees at fast_hot_high, and a reference error of at most
+0.009 % in the start-up bench. The four crossings stay in benches/design.toml,
+whose rows are those of signoff/gisvane.toml, so ``make crossings`` repeats
+the cases.

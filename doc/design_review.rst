@@ -103,10 +103,14 @@ read wrong.
        of 10 this can cost up to 3 dB where the 1 dB margin of the
        extracted gain row is not enough.
      - high
-     - Lead resistances are taken from the drawn core and added in series
-       in every row that uses the extracted core. The layout is not drawn
-       yet.
-     - listed as pending with the core layout
+     - layout/core.py works out the gate, drain and source lead resistance
+       of both pairs from the squares and cuts of the drawn metal and writes
+       them into circuits/core_leads.spice, which every deck places in series
+       at the core's ports. After the via rows and wider straps of the second
+       drawing they are 0.22 Ohm at each stage-2 gate, 0.20 Ohm at each
+       stage-2 drain, 0.60 Ohm at each stage-1 drain and 0.20 Ohm at vss.
+     - every row of signoff/gisvane.toml that simulates the extracted core,
+       and core_isolation in signoff/core.toml
    * - DR12
      - A model that compresses its input before the gain code puts the
        1 dB point at the same input level for every code, so code 0 reads
@@ -133,9 +137,11 @@ read wrong.
        fast_cold, so 2.44 GHz sat on the upper skirt with 0.7 to 1.1 dB of
        ripple over the band.
      - medium
-     - The 6.5 nH primary with a 150 fF trim capacitor centres the peak.
-       The sparam bench prints the peak's offset and the ripple of every
-       code.
+     - The 6.5 nH primary with a 150 fF trim capacitor centred the peak on
+       the schematic. On the extracted core, whose gate and drain buses add
+       about 0.5 pF a side, the interstage secondary is 1.2 nH and the
+       output primary 4.2 nH. The sparam bench prints the peak's offset and
+       the ripple of every code.
      - tank_centring project row at typical, ripple printed at every corner
    * - DR15
      - Both drain supplies carry the 10 MHz tone into the carrier as AM, and

@@ -64,6 +64,8 @@ def strap(layer, x1, y1, x2, y2, t=IDENTITY):
 
 def via(x1, y1, x2, y2, bottom, upper, t=IDENTITY):
     """Via stack filling a box from one metal up to another; returns its resistance."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
     levels = METALS[METALS.index(bottom):METALS.index(upper) + 1]
     for metal in levels:
         grow = max(0.0, (MIN_WIDTH[metal] - (x2 - x1)) / 2), max(0.0, (MIN_WIDTH[metal] - (y2 - y1)) / 2)
@@ -102,9 +104,12 @@ def active_box(cell):
     return min(boxes, key=lambda box: box.area())
 
 
-def rf_device(name, width, length, fingers, x, y, t=IDENTITY, gate="top", dummy=False):
+def rf_device(name, width, length, fingers, x, y, t=IDENTITY, gate="top", dummy=False, gate_span=0.19,
+              comb=(0.5, 0.5)):
     """RF transistor with its active's lower left at x, y: sources join on a left comb, drains
-    on a right comb (Metal2), and the guard ring is tied to the source comb."""
+    on a right comb (Metal2, comb gives their widths), and the guard ring is tied to the source
+    comb. The gate ring gets a row of Via1 cuts gate_span wide; returns the active's corners
+    and the cut count."""
     params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
     cell = place(name, params, x, y, t, lambda c: (active_box(c).left, active_box(c).bottom))
     active = active_box(cell)
@@ -118,8 +123,8 @@ def rf_device(name, width, length, fingers, x, y, t=IDENTITY, gate="top", dummy=
         else:
             rect("Metal2", x1 - 1.11, strip.bottom, strip.left, strip.top, t)
     sources, drains = strips[0::2], strips[1::2]
-    rect("Metal2", x1 - 1.11, sources[0].bottom, x1 - 0.61, sources[-1].top, t)
-    rect("Metal2", x2 + 0.61, drains[0].bottom, x2 + 1.11, drains[-1].top, t)
+    rect("Metal2", x1 - 0.61 - comb[0], sources[0].bottom, x1 - 0.61, sources[-1].top, t)
+    rect("Metal2", x2 + 0.61, drains[0].bottom, x2 + 0.61 + comb[1], drains[-1].top, t)
     cuts = y1 + 0.3
     while cuts + 0.19 < y2 - 0.3:
         rect("Via1", x1 - 1.045, cuts, x1 - 0.855, cuts + 0.19, t)
@@ -129,9 +134,14 @@ def rf_device(name, width, length, fingers, x, y, t=IDENTITY, gate="top", dummy=
     if dummy:
         guard = (y2 + 1.215) if gate == "top" else (y1 - 1.215)
         rect("Metal1", middle - 1.0, ring, middle + 1.0, guard, t)
-    else:
-        rect("Via1", middle - 0.095, ring + 0.055, middle + 0.095, ring + 0.245, t)
-    return x1, y1, x2, y2
+        return x1, y1, x2, y2, 0
+    # a row of Via1 cuts along the gate ring's bar, under the gate strap
+    span = min(gate_span, x2 - x1 - 0.4) / 2
+    cuts = int((2 * span - 0.19) / 0.48 + 1e-6) + 1
+    start = middle - (cuts * 0.19 + (cuts - 1) * 0.29) / 2
+    for k in range(cuts):
+        rect("Via1", start + 0.48 * k, ring + 0.055, start + 0.48 * k + 0.19, ring + 0.245, t)
+    return x1, y1, x2, y2, cuts
 
 
 def switch(kind, width, x, y, t, gate_pad_x):
@@ -173,6 +183,7 @@ D1_Y = CN_Y + 0.6 + CN1 + 1.8
 VSS1_Y = D1_Y + 3.8
 DEV1_Y = VSS1_Y + 1.6
 UNIT_PITCH = 16.0
+COMBS1 = (1.5, 1.3)                   # source and drain comb widths of a unit
 RB_X = -CC / 2 - 1.9
 
 
@@ -184,13 +195,16 @@ def half(xc, side, group):
     place("cmim", {"w": f"{CN1}u", "l": f"{CN1}u"}, CN_X - CN1 / 2, CN_Y + 0.6, t)
     cross = strap("TopMetal1", CN_X - 0.82, CN_Y + 0.6 + CN1 / 2, CN_X + 0.82, -(D1_Y + 1.0), t)
     # RF device, drain to d1, source to vss
-    x1, y1, x2, y2 = rf_device("rfnmos", UNIT_W, UNIT_L, UNIT_NG, -0.5, DEV1_Y, t)
-    drain = via(x2 + 0.4, D1_Y + 0.6, x2 + 1.6, D1_Y + 2.4, "Metal2", "TopMetal1", t)
-    rect("Metal2", x2 + 0.61, D1_Y + 0.6, x2 + 1.11, y1, t)
-    drain += strap("Metal2", x2 + 0.61, D1_Y + 1.5, x2 + 1.11, (y1 + y2) / 2, t)
+    # combs as wide as the space to the gate spine allows; each comb is a line fed at one
+    # end and tapped evenly by the strips, so it counts a third of its length
+    x1, y1, x2, y2, _ = rf_device("rfnmos", UNIT_W, UNIT_L, UNIT_NG, -0.5, DEV1_Y, t, comb=COMBS1)
+    drain = via(x2 + 0.4, D1_Y + 0.2, x2 + 1.6, D1_Y + 2.8, "Metal2", "TopMetal1", t)
+    rect("Metal2", x2 + 0.61, D1_Y + 2.8, x2 + 0.61 + COMBS1[1], (y1 + y2) / 2, t)
+    drain += SHEET["Metal2"] * (y1 - D1_Y - 2.8) / COMBS1[1]
+    drain += SHEET["Metal2"] * (y2 - y1) / COMBS1[1] / 3
     rect("Metal2", x1 - 2.1, VSS1_Y, x1 - 0.61, y1, t)
     source = via(x1 - 2.1, VSS1_Y + 0.1, x1 - 0.61, VSS1_Y + 1.9, "Metal2", "Metal4", t)
-    source += strap("Metal2", x1 - 1.11, VSS1_Y + 1.0, x1 - 0.61, (y1 + y2) / 2, t)
+    source += SHEET["Metal2"] * (y2 - y1) / COMBS1[0] / 3
     # gate to the spine, spine to the coupling capacitor's bottom plate
     gate_y = y2 + 1.6
     rect("Metal2", -0.25, y2 + 0.2, 0.25, gate_y + 0.5, t)
@@ -238,6 +252,14 @@ for slot, unit in enumerate(ROW_ORDER):
     for side in "pn":
         geometry = half(units_x[slot], side, UNIT_GROUPS[unit])
 
+# Metal5 ties between the units join the p and n source buses where the units are, in
+# the gap that the gate spines leave, so a unit's difference current closes locally
+for x_tie in units_x[:-1]:
+    x_tie += UNIT_PITCH / 2
+    local_tie = strap("Metal5", x_tie - 1.5, -VSS1_Y - 2.0, x_tie + 1.5, VSS1_Y + 2.0)
+    for sign in (1, -1):
+        local_tie += via(x_tie - 1.5, sign * VSS1_Y, x_tie + 1.5, sign * (VSS1_Y + 2.0), "Metal4", "Metal5")
+
 
 def parallel(*layers):
     return 1.0 / sum(1.0 / SHEET[layer] for layer in layers)
@@ -261,7 +283,7 @@ for sign, side in ((1, "p"), (-1, "n")):
 
 # stage-1 replica, left of the row and turned as the units' devices
 rep_x = row_left - UNIT_PITCH / 2
-x1, y1, x2, y2 = rf_device("rfnmos", REP1_W, UNIT_L, REP1_NG, rep_x - REP1_W / REP1_NG / 2, DEV1_Y, gate="bottom")
+x1, y1, x2, y2, _ = rf_device("rfnmos", REP1_W, UNIT_L, REP1_NG, rep_x - REP1_W / REP1_NG / 2, DEV1_Y, gate="bottom")
 rect("Metal2", x1 - 2.1, VSS1_Y, x1 - 0.61, y1, IDENTITY)
 via(x1 - 2.1, VSS1_Y + 0.1, x1 - 0.61, VSS1_Y + 1.9, "Metal2", "Metal4")
 rect("Metal2", rep_x - 0.15, y1 - 0.2, rep_x + 0.15, bus_y("vb1") - 0.2)
@@ -277,6 +299,8 @@ height = active_box(probe).height()
 layout.delete_cell(probe.cell_index())
 SLICE_PITCH = finger + 4.6
 GATE_BUS = 5.0
+COMBS2 = (1.0, 1.3)                   # source and drain comb widths, up to the next slice's via
+VSS2_M34 = 2.9                        # half width of the Metal3 and Metal4 vss strap, to the drain stacks
 bottom2, top2 = stage2_y - height / 2, stage2_y + height / 2
 order = ["dummy"] + ["p", "n"] * SLICES + ["dummy"]
 first = 30.0
@@ -284,28 +308,37 @@ slices = {"p": [], "n": []}
 for k, role in enumerate(order):
     x1 = first + k * SLICE_PITCH
     gate = "bottom" if role == "n" else "top"
-    x1, y1, x2, y2 = rf_device("rfnmosHV", SLICE_W, SLICE_L, SLICE_NG, x1, bottom2, gate=gate, dummy=role == "dummy")
+    x1, y1, x2, y2, cuts = rf_device("rfnmosHV", SLICE_W, SLICE_L, SLICE_NG, x1, bottom2, gate=gate,
+                                     dummy=role == "dummy", gate_span=finger - 0.6, comb=COMBS2)
     rect("Metal2", x1 - 2.0, stage2_y - 1.5, x1 - 0.61, stage2_y + 1.5)
     source2 = via(x1 - 2.0, stage2_y - 1.5, x1 - 0.61, stage2_y + 1.5, "Metal2", "TopMetal1")
-    source2 += SHEET["Metal2"] * (height / 4) / 0.5
+    # the source comb carries the strips above and below the via: two fed lines in parallel
+    source2 += SHEET["Metal2"] * (height / 2 - 1.5) / COMBS2[0] / 6
     middle = (x1 + x2) / 2
     if role == "dummy":
         via(x2 + 0.61, stage2_y - 1.0, x2 + 1.11, stage2_y + 1.0, "Metal2", "Metal3")
         continue
     sign = 1 if role == "p" else -1
     slices[role].append(middle)
-    drain_y = stage2_y + sign * 4.25
-    drain2 = via(x2 + 0.61, drain_y - 1.05, x2 + 2.71, drain_y + 1.05, "Metal2", "TopMetal2")
-    drain2 += SHEET["Metal2"] * 4.25 / 0.5
+    # drain stack as tall as the TopMetal1 spacing to the vss strap and gate bus allows, and
+    # its TopMetal1 run out far enough for two TopVia2 cuts
+    low, high = (stage2_y + sign * 3.2, stage2_y + sign * 6.6)
+    drain2 = via(x2 + 0.61, low, x2 + 2.71, high, "Metal2", "TopMetal1")
+    drain2 += via(x2 + 0.61, low, x2 + 4.5, high, "TopMetal1", "TopMetal2")
+    drain2 += SHEET["Metal2"] * (height / 2 + 3.2) / COMBS2[1] / 3
+    # gate: the cut row on the ring's bar, a strap as wide as the fingers, and a stack
+    # into the bus; the ring's side bars feed the fingers from both ends
     edge = y2 if role == "p" else y1
-    gate2 = strap("Metal2", middle - 0.25, edge + sign * 0.2, middle + 0.25, edge + sign * 2.5) + CUT["Via1"]
-    gate_y = edge + sign * 2.0
-    gate2 += via(middle - 1.0, gate_y - 0.5, middle + 1.0, gate_y + 0.5, "Metal2", "TopMetal1")
+    reach = finger / 2 - 0.2
+    gate2 = CUT["Via1"] / cuts + SHEET["Metal1"] * height / 0.3 / 6
+    rect("Metal2", middle - reach, edge + sign * 0.2, middle + reach, edge + sign * 4.5)
+    gate2 += SHEET["Metal2"] * 1.3 / (2 * reach)      # from the cut row to the stack
+    gate2 += via(middle - reach, edge + sign * 1.5, middle + reach, edge + sign * 4.5, "Metal2", "TopMetal1")
 row2_left, row2_right = first - 4.0, first + len(order) * SLICE_PITCH - 2.0
 
 # stage-2 replica right of the row
 rep2_x = row2_right + 4.0
-x1, y1, x2, y2 = rf_device("rfnmosHV", REP2_W, SLICE_L, REP2_NG, rep2_x, stage2_y - 2.0, gate="bottom")
+x1, y1, x2, y2, _ = rf_device("rfnmosHV", REP2_W, SLICE_L, REP2_NG, rep2_x, stage2_y - 2.0, gate="bottom")
 rect("Metal2", x1 - 2.0, stage2_y - 1.5, x1 - 0.61, y1)
 via(x1 - 2.0, stage2_y - 1.5, x1 - 0.61, stage2_y + 1.5, "Metal2", "TopMetal1")
 middle = (x1 + x2) / 2
@@ -338,8 +371,9 @@ for sign, side in ((1, "p"), (-1, "n")):
     d_end = row2_right if side == "p" else rep2_right + CN2 + 3.0
     rect("TopMetal2", d_start, stage2_y + sign * 2.5, d_end, stage2_y + sign * 8.5)
     label("TopMetal2", f"d2_{side}", centre2, stage2_y + sign * 5.5)
-for metal in ("Metal3", "Metal4", "TopMetal1"):
-    rect(metal, row2_left + 1.0, stage2_y - 1.5, rep2_right, stage2_y + 1.5)
+rect("TopMetal1", row2_left + 1.0, stage2_y - 1.5, rep2_right, stage2_y + 1.5)
+for metal in ("Metal3", "Metal4"):
+    rect(metal, row2_left + 1.0, stage2_y - VSS2_M34, rep2_right, stage2_y + VSS2_M34)
 label("TopMetal1", "vss", centre2, stage2_y)
 
 # vss ties from stage 1 down to the stage-2 vss strap, on Metal4
@@ -361,36 +395,52 @@ rect("Metal3", row_right, bus_y("vss") - BUS_WIDTH / 2, row_right + 10.0, bus_y(
 layout.write(os.path.join(ROOT, "build", "gds", "core.gds"))
 
 # Lead resistance of the RF and source paths, for circuits/core_leads.spice.
-# A path that fans out to parallel devices is taken as the bus from its port to
-# the device at the mean distance from the port, in series with one device's
-# own branch (straps and vias) divided by the number of devices in parallel.
-# The poly gate fingers are left out, since the rfmode models hold them.
+# A bus fed at its port and tapped by equal devices gets the resistance that
+# dissipates the same power: each segment's resistance times the square of the
+# share of the current that it carries. Each device's own branch (straps and vias)
+# is divided by the number of devices in parallel. The poly gate fingers are left
+# out, since the rfmode models hold them.
 
 
-def mean_distance(places, port):
-    return sum(abs(x - port) for x in places) / len(places)
+def ladder(places, port, ohms_per_um):
+    ohms = 0.0
+    for side in (sorted(x for x in places if x >= port), sorted((x for x in places if x < port), reverse=True)):
+        here, beyond = port, len(side)
+        for x in side:
+            ohms += ohms_per_um * abs(x - here) * (beyond / len(places)) ** 2
+            here, beyond = x, beyond - 1
+    return ohms
+
+
+def per_um(*straps):
+    """Resistance per micron of parallel straps, each given as (layer, width)."""
+    return 1.0 / sum(width / SHEET[layer] for layer, width in straps)
 
 
 centre1 = (row_left + row_right) / 2
 units = len(units_x)
-d1_lead = SHEET["TopMetal1"] * mean_distance(units_x, centre1) / 3.0 + geometry["drain"] / units
-in_lead = SHEET["TopMetal2"] * mean_distance(units_x, centre1) / (CC - 2.0) + geometry["coupling"] / units
-g2_lead = parallel("TopMetal1", "Metal5") * mean_distance(slices["p"], centre2) / GATE_BUS + gate2 / SLICES
-d2_lead = SHEET["TopMetal2"] * mean_distance(slices["p"], centre2) / 6.0 + drain2 / SLICES
-strap2 = parallel("TopMetal1", "Metal4", "Metal3")
-vss2_lead = strap2 * mean_distance(slices["p"] + slices["n"], centre2) / 3.0 + source2 / (2 * SLICES)
+d1_lead = ladder(units_x, centre1, per_um(("TopMetal1", 3.0))) + geometry["drain"] / units
+in_lead = ladder(units_x, centre1, per_um(("TopMetal2", CC - 2.0))) + geometry["coupling"] / units
+g2_lead = ladder(slices["p"], centre2, per_um(("TopMetal1", GATE_BUS), ("Metal5", GATE_BUS))) + gate2 / SLICES
+d2_lead = ladder(slices["p"], centre2, per_um(("TopMetal2", 6.0))) + drain2 / SLICES
+strap2 = per_um(("TopMetal1", 3.0), ("Metal3", 2 * VSS2_M34), ("Metal4", 2 * VSS2_M34))
+vss2_lead = ladder(slices["p"] + slices["n"], centre2, strap2) + source2 / (2 * SLICES)
 
-# stage-1 sources: both ties in parallel, then the stage-1 vss bus from the nearer tie
+# stage-1 sources to the vss port: both end ties in parallel, then the stage-1 vss bus
+# from the nearer tie. The difference current of a unit's halves closes through the
+# Metal5 ties between units, and sees its source branch and a share of those ties.
 nearer = [min(abs(x - bus_left - 3.0), abs(x - row_right - 7.0)) for x in units_x]
 bus1 = parallel("Metal3", "Metal4") * sum(nearer) / len(nearer) / 2.0
 vss1_lead = 1.0 / sum(1.0 / ohms for ohms in ties) + bus1 + geometry["source"] / (2 * units)
+vss1_difference = (geometry["source"] + local_tie / 2) / units + per_um(("Metal3", 2.0), ("Metal4", 2.0)) * UNIT_PITCH / 4
 
 LEADS = {"in": in_lead, "d1": d1_lead, "g2": g2_lead, "d2": d2_lead}
 PORTS = ("in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1 vb2 rep1 rep2 "
          "grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss").split()
 lines = ["* Generated by layout/core.py from the drawn metal of the core. Do not edit by hand.",
          "",
-         f"* Stage-1 sources see {vss1_lead:.3g} Ohm from vss, and stage-2 sources {vss2_lead:.3g} Ohm.",
+         f"* Stage-1 sources see {vss1_lead:.3g} Ohm from vss, and stage-2 sources {vss2_lead:.3g} Ohm;",
+         f"* the difference current of the stage-1 halves sees {vss1_difference:.3g} Ohm on each side.",
          "* The one vss resistor carries the stage-2 value, since the vss port sits on the stage-2 strap.",
          ".subckt core_leads " + " ".join(PORTS[:12]),
          "+ " + " ".join(PORTS[12:])]
