@@ -230,7 +230,12 @@ schematic's finger count, with rfmode=1 and their summed junction areas,
 drops the shorted dummies and keeps every capacitor of the extraction; the
 rows of signoff/gisvane.toml simulate that netlist (``make extract``). The
 core's own isolation row in signoff/core.toml stays on Magic's netlist as it
-is.
+is. In the ``make test`` run of ``.ci/run`` on a clean clone, after the tanks
+were retuned (next entry), that netlist read 22.5 dB of gain and a top gain
+step of 5.09 dB at typical, and 21.4 dB with a 4.82 dB top step at slow_hot,
+against 17.6 dB and 5.82 dB at typical on the joined netlist. The gain step
+rows are judged on the joined netlist; the top step on Magic's netlist is
+under the 5.5 dB aimed for at typical.
 
 Tanks tuned low on the extracted core
 -------------------------------------

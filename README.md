@@ -10,12 +10,12 @@ the stages and the output. A beta-multiplier reference and two replica
 gate-bias loops set both stages' currents.
 
 ```
-              vdd                      vdd
-               |                        |
- in_p  --Rt--+ Xt1 (12 nH : 1.3 nH)    Xt2 (4.5 nH : 5 nH) -- out_p
- in_n  --Rt--+ |                        |                  -- out_n
-             | |                        |
-       stage 1: 8 lv units      stage 2: hv pair
+        vdd --Rfeed1 (25 Ohm)-- vdd1 (20 pF, keeper)         vdd --Rct3-- 20 pF
+                                  |                            |
+ in_p  --Rt--+           Xt1 (6.5 nH : 1.2 nH)        Xt2 (4.2 nH : 5 nH) -- out_p
+ in_n  --Rt--+                    |                            |          -- out_n
+             |                    |                            |
+       stage 1: 8 lv units      stage 2: hv pair, 16 slices a side
        Cc, cross-coupled Cn1    cross-coupled Cn2
        groups 1,1,2,4           gates fed from vb2 through Rd
              |                          |
@@ -29,37 +29,82 @@ gate-bias loops set both stages' currents.
    gain1, gain0, en --> gain_ctrl (kit standard cells) --> group switches, bias_en
 ```
 
+The stage-1 drains are fed from vdd through Rfeed1 so that they stay under
+the 1.5 V maximum of the thin-oxide devices up to the 1 dB point, and the
+keeper (circuits/keeper.spice) draws each switched-off group's current
+from vdd1 so that the drop holds at every gain code.
+
+## The drawn core
+
+![Core layout](doc/core_layout.png)
+
+`layout/core.py` draws circuits/core.spice with the kit's PCells
+(`make layout`, build/gds/core.gds, not committed): the eight stage-1 unit
+pairs in a row whose groups (1, 1, 2, 4) are symmetric about its centre,
+each unit's Cn1 crossing to the other side's drain the same way on both
+sides, the stage-2 slices interleaved p, n with a dummy at each end and
+Cn2 at the two ends of the row turned 180 degrees from each other, and
+each replica beside its pair in the same orientation. It is 576.6 by
+145.5 um. The script also works out the lead resistance of the gate, drain
+and source paths from the squares and cuts that it draws, and writes
+circuits/core_leads.spice, which every deck places in series at the core's
+ports: 0.22 Ohm at each stage-2 gate, 0.20 Ohm at each stage-2 drain,
+0.60 Ohm at each stage-1 drain, 0.02 Ohm at each input and 0.20 Ohm at vss.
+
+Magic's extraction (capacitance only) gives one device for every finger of
+the RF transistors. `make extract` joins those fingers back into the
+schematic's devices with rfmode=1 (layout/rf_devices.py), keeping every
+extracted capacitor; that netlist is the extracted core of every row in
+signoff/gisvane.toml. signoff/core.toml judges the core's own isolation on
+Magic's netlist as it is. Why the two differ, and by how much, is in
+doc/design_notes.rst.
+
 ## Results
 
-All figures come from the schematic netlists. The typical column is from
-`signoff sim signoff/gisvane.toml BENCH --corner typ --samples 0` with the
-bench named in the first column, and the worst column from the `signoff run`
-that `make test` makes over the four corners (typ, slow_hot, slow_cold,
-fast_cold). The core is not drawn yet, so the rows that the specification
-holds on the extracted core are judged on its schematic.
+The schematic column comes from
+`signoff sim signoff/gisvane.toml sparam compression supply_tone startup loop chain --corner typ --samples 0 --schematic`
+(core on its schematic netlist, with the lead resistance). The extracted
+columns come from the `signoff run signoff/gisvane.toml` that `make test`
+made in `.ci/run` on a clean clone, over the four corners (typ, slow_hot,
+slow_cold, fast_cold), with the core drawn, extracted and its fingers
+joined, and every other block on its schematic; signoff labels these rows
+"on the schematic" because the other blocks have no layout. The tanks are
+tuned for the extracted core, so the schematic column reads 95 MHz high.
 
-| Bench | Figure | Typical | Worst (corner) | Limit |
-|---|---|---|---|---|
-| chain | gain at 2.44 GHz, whole circuit, code 3 | 18.9 dB | 18.1 dB (slow_cold) | at least 12 dB |
-| chain | supply power, code 3 | 36.3 mW | typical only | at most 44 mW |
-| sparam | S21 at 2.44 GHz, code 3 | 18.97 dB | 18.22 dB (slow_cold) | at least 12 dB |
-| sparam | highest S12, 2.4 to 2.5 GHz, every code | -63.7 dB | -58.2 dB (slow_hot) | -30 dB or better |
-| sparam | highest S12 over 30 mismatch samples | | -63.4 dB (typ) | -30 dB or better |
-| sparam | lowest Rollett K, 0.1 to 10 GHz | 158 | 74 (slow_cold) | above 1 |
-| sparam | highest delta, 0.1 to 10 GHz | 0.47 | 0.50 (slow_hot) | below 1 |
-| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 5.20, 5.48, 5.78 dB | typical only | 5 to 7 dB |
-| sparam | stage-2 common-mode damping ratio | 1 (no resonance) | 1 | at least 0.2 |
-| compression | output 1 dB compression point | 8.1 dBm | 6.6 dBm (slow_hot) | at least 2 dBm |
-| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -44.0 dBc | -41.5 dBc (slow_cold) | -40 dBc or lower |
-| supply_tone | gain sensitivity to vdd | 10.8 dB/V | | printed |
-| loop | phase margin, loop 1 | 72.7 deg | 69.2 deg (fast_cold) | at least 45 deg |
-| loop | phase margin, loop 2 | 60.8 deg | 57.5 deg (fast_cold) | at least 45 deg |
-| loop | OTA headroom (Vds - Vdsat), ota1 | 83 mV | 62 mV (slow_hot) | at least 50 mV |
-| loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 57 mV (slow_cold) | at least 50 mV |
-| startup | reference error 2 us after the supply ramp, en early and en late | 0.0014 % | 0.0014 % (typ) | at most 1 % |
+| Bench | Figure | Schematic, typ | Extracted core, typ | Extracted core, worst (corner) | Limit |
+|---|---|---|---|---|---|
+| sparam | S21 at 2.44 GHz, code 3 | 16.03 dB | 17.63 dB | 16.69 dB (slow_hot) | at least 12 dB |
+| sparam | S21 over 30 mismatch samples | | | 16.95 dB (typ) | at least 12 dB |
+| sparam | highest S12, 2.4 to 2.5 GHz, every code | -70.1 dB | -72.0 dB | -59.1 dB (slow_hot) | -30 dB or better |
+| sparam | highest S12 over 30 mismatch samples | | | -71.6 dB (typ) | -30 dB or better |
+| sparam | lowest Rollett K, 0.1 to 10 GHz | 491 | 370 | 79 (slow_cold) | above 1 |
+| sparam | highest delta, 0.1 to 10 GHz | 0.46 | 0.53 | 0.56 (slow_hot) | below 1 |
+| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 6.33, 6.20, 6.17 dB | 5.82, 5.90, 6.02 dB | typical only | 5 to 7 dB |
+| sparam | gain steps over 30 mismatch samples | | | 5.64 to 6.04, 5.78 to 6.03, 5.92 to 6.10 dB (typ) | 5 to 7 dB |
+| sparam | code-3 peak less 2.44 GHz | +95.1 MHz | -4.5 MHz | typical only | within 40 MHz |
+| sparam | stage-2 common-mode damping ratio | 1 (no resonance) | 1 | 1 | at least 0.2 |
+| compression | output 1 dB compression point | 7.81 dBm | 8.04 dBm | 6.01 dBm (slow_hot) | at least 2 dBm |
+| compression | stage-1 drain peak up to the 1 dB point | 1.291 V | 1.313 V | 1.424 V (fast_cold) | at most 1.5 V |
+| compression | stage-2 drain peak up to the 1 dB point | 2.063 V | 2.077 V | 2.379 V (fast_cold) | at most 3.3 V |
+| compression | available input at which the first device reaches its maximum | -3.6 dBm | -4.7 dBm | -5.8 dBm (fast_cold) | printed |
+| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -47.1 dBc | -45.8 dBc | -43.9 dBc (slow_cold) | -40 dBc or lower |
+| supply_tone | gain sensitivity to vdd | 6.7 dB/V | 8.2 dB/V | 10.1 dB/V (slow_cold) | printed |
+| chain | gain at 2.44 GHz, whole circuit, code 3 | 16.03 dB | 17.60 dB | 16.68 dB (slow_hot) | at least 12 dB |
+| chain | supply power, code 3 | 35.1 mW | 35.2 mW | typical only | at most 44 mW |
+| loop | phase margin, loop 1 | 72.6 deg | 72.6 deg | 69.0 deg (fast_cold) | at least 45 deg |
+| loop | phase margin, loop 2 | 82.3 deg | 82.4 deg | 81.1 deg (fast_cold) | at least 45 deg |
+| loop | OTA headroom (Vds - Vdsat), ota1 | 107 mV | 107 mV | 64 mV (slow_hot) | at least 50 mV |
+| loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 179 mV | 57 mV (slow_cold) | at least 50 mV |
+| startup | reference error 2 us after the supply ramp, en early and en late | 0.0077 % | 0.0076 % | 0.0087 % (slow_cold) | at most 1 % |
 
-The stretch sideband row (-50 dBc) is missed at every corner, and the stretch
-isolation row (-40 dB) is met at every corner.
+On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
+the highest S12 is -92.9 dB at typical and -55.6 dB at slow_hot, against
+-30 dB; the same sparam runs read 22.5 dB of gain and a top step of
+5.09 dB at typical (4.82 dB at slow_hot). The stretch sideband row
+(-50 dBc) is missed at every corner, and the stretch isolation row (-40 dB)
+is met at every corner. `make crossings` runs the benches at four
+crossings of the specification's ranges beyond the corners; its results
+are in doc/design_notes.rst.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
@@ -67,8 +112,14 @@ prints.
 ## Commands
 
 ```
-make chain   # the whole circuit at typical, printing gain and supply power
-make test    # what CI runs: measurement tests, logic bench, netlist check, signoff run
+make chain          # the whole circuit at typical, printing gain and supply power
+make test           # what CI runs: layout and extraction, measurement tests, logic bench,
+                    # netlist check, signoff run of gisvane.toml and core.toml
+make layout         # build/gds/core.gds and circuits/core_leads.spice
+make extract        # Magic's netlist of the core and the joined one, in build/extracted
+make layout_picture # doc/core_layout.png
+make supply_split   # supply tone by path at slow_cold (benches/design.toml, outside CI)
+make crossings      # every bench at the four crossings (benches/design.toml, outside CI)
 ```
 
 ## Tools
@@ -77,6 +128,8 @@ make test    # what CI runs: measurement tests, logic bench, netlist check, sign
   its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every
   failing item stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`.
+- KLayout with the kit's PCells (`klayout -zz -r layout/core.py`), and the
+  Magic and netgen that signoff runs for extraction, DRC and LVS.
 - Yosys with read_slang, which writes `circuits/gain_ctrl.spice` from
   `rtl/gain_ctrl.sv` by `scripts/gain_ctrl.tcl`, and Icarus Verilog for the
   decoder testbench.
@@ -87,10 +140,11 @@ make test    # what CI runs: measurement tests, logic bench, netlist check, sign
 
 | Folder | Contents |
 |---|---|
-| circuits | one block a file (core, xfmr, bias_ref, ota1, ota2, gain_ctrl) and the top, gisvane.spice |
+| circuits | one block a file (core, xfmr, bias_ref, ota1, ota2, keeper, gain_ctrl), the top, gisvane.spice, and core_leads.spice, generated by layout/core.py |
+| layout | the core's layout script, the finger-joining script for its extraction, and the picture script |
 | benches | the ngspice decks named in the table |
 | measure | post scripts that turn bench output into figures |
 | rtl, scripts | the gain decoder and its synthesis to kit cells |
-| tests | pytest cases for the post scripts, and the decoder's own benches in tests/cases |
-| signoff | the configuration, the copy of the locked limits and the pending list |
+| tests | pytest cases for the post scripts, the decoder's own benches in tests/cases, and the planted faults in tests/faults |
+| signoff | the configurations (gisvane.toml, core.toml), the copies of the locked limits and the pending list; benches/design.toml adds the design runs outside CI |
 | doc | design review and design notes |
