@@ -223,8 +223,15 @@ against 75 s, and the supply-tone bench had not finished its first levelling
 run after 6 min and was stopped, which puts the sign-off run far over its
 30 minutes. Setting rfmode=0 on the stage-1 units of the schematic moved the
 gain by only 0.6 dB, so most of the 5 dB lies in how single fingers are
-modelled (their junctions and the missing finger count), the same kind of
-error as the wide instance in the first entry. layout/rf_devices.py now
+modelled, the same kind of error as the wide instance in the first entry.
+In a probe deck at 2.44 GHz, 1.2 V on the drain and 0.75 V on the gate at
+typical, one stage-2 slice as one ng=16 device with rfmode=1 gave an input
+admittance of 0.67 + j3.67 mS, and the same slice as 16 single fingers with
+rfmode=1 and Magic's junction areas gave 0.25 + j5.75 mS, with the same
+transconductance and drain current: less gate loss and 57% more input
+capacitance. The kit's rfmode network is given for its RF PCell with its
+finger count, which is what the core draws, so the joined devices are the
+view that the rows use. layout/rf_devices.py now
 joins the fingers that share their four nets into devices of the
 schematic's finger count, with rfmode=1 and their summed junction areas,
 drops the shorted dummies and keeps every capacitor of the extraction; the
