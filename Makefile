@@ -32,7 +32,7 @@ netlist:
 	yosys -q -c scripts/gain_ctrl.tcl
 	git diff --exit-code circuits/gain_ctrl.spice
 
-# core layout and its lead netlist, and the picture of it
+# core layout and its wiring netlist, and the picture of it
 .PHONY: layout extract layout_picture
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

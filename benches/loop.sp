@@ -17,7 +17,7 @@ Cpa out_p out_n 200f
 * The whole circuit as the top joins it, except that each OTA input is fed
 * through a break source from its replica drain.
 .include $ROOT/circuits/gisvane.spice
-.include $ROOT/circuits/core_leads.spice
+.include $ROOT/circuits/core_wiring.spice
 Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vdd vdd 0 gisvane_signal
 Xb bias_en rep1 rep2 inp1 inp2 vb1 vb2 vdd 0 gisvane_bias
 Vbreak1 inp1 rep1 dc 0 ac 1

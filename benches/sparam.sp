@@ -14,7 +14,7 @@ V2 out_p out_n dc 0 ac 1 portnum 2 z0 100
 Cpa out_p out_n 200f
 
 .include $ROOT/circuits/gisvane.spice
-.include $ROOT/circuits/core_leads.spice
+.include $ROOT/circuits/core_wiring.spice
 X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 
 * common-mode current into both stage-2 gates, off during the S-parameter sweep

@@ -4,7 +4,7 @@ Gisvane bias start-up: 10 us supply ramp, en tied high or raised after the ramp
 
 * The whole circuit with its RF ports terminated, as a macro for the two cases
 .include $ROOT/circuits/gisvane.spice
-.include $ROOT/circuits/core_leads.spice
+.include $ROOT/circuits/core_wiring.spice
 .subckt startup_case vdd en
 Rs_p in_p 0 50
 Rs_n in_n 0 50

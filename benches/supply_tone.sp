@@ -22,7 +22,7 @@ Rpa out_p out_n 100
 Cpa out_p out_n 200f
 
 .include $ROOT/circuits/gisvane.spice
-.include $ROOT/circuits/core_leads.spice
+.include $ROOT/circuits/core_wiring.spice
 X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
 
 .control

@@ -22,10 +22,10 @@ XRt_n in_n vss vss rppd w=10u l=1.66u
 Xlogic en gain1 gain0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + bias_en vdd vss gain_ctrl
 
-* neutralized pairs, with the lead resistance of the drawn core in series
-* at its ports (circuits/core_leads.spice, which the decks include)
+* neutralized pairs, with the wiring resistance of the drawn core in series
+* at its ports (circuits/core_wiring.spice, which the decks include)
 Xcore in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1 vb2 rep1 rep2
-+ grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss core_leads
++ grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0 vss core_wiring
 
 * stage-1 drain feed
 * The thin-oxide drains must stay under 1.5 V up to the 1 dB point, so the

@@ -187,26 +187,26 @@ drain voltage, which only longer devices or a regulated drain supply with
 rejection at 10 MHz would reduce. The stretch row stays missed, and the
 -40 dBc row keeps 4.9 dB of margin at slow_cold, its worst corner.
 
-Lead resistance of the first drawing
-------------------------------------
+Wiring resistance of the first drawing
+--------------------------------------
 
 The first drawing of the core reached the stage-2 gates through one Via1 cut
 on each slice's gate ring and a 2 by 1 um via stack, and layout/core.py
 took every bus as its whole current carried to the device at the mean
 distance from the port. That gave 1.29 Ohm on each stage-2 gate, 1.1 Ohm on
 each stage-1 drain, 0.47 Ohm on each stage-2 drain and 0.59 Ohm at vss, and
-the sparam bench at typical (schematic with these leads) read 14.75 dB
-against 16.85 dB without them; the gate leads alone cost 1.7 dB. The drop
-across the vss lead also took ota1's headroom at slow_hot to 45 mV. The
+the sparam bench at typical (schematic with this wiring resistance) read 14.75 dB
+against 16.85 dB without them; the gate wiring alone cost 1.7 dB. The drop
+across the vss wiring also took ota1's headroom at slow_hot to 45 mV. The
 script now draws a row of Via1 cuts along each gate ring's bar under a strap
 as wide as the fingers, via stacks as large as the spacing to the buses
 allows, wider combs, Metal5 ties between the stage-1 units that close each
 unit's difference current locally, and a wider Metal3 and Metal4 vss strap
 under stage 2. It gives each bus the resistance that dissipates the same
-power when its devices draw equal currents. The leads are now 0.22 Ohm at
+power when its devices draw equal currents. The wiring resistances are now 0.22 Ohm at
 each stage-2 gate, 0.60 Ohm at each stage-1 drain, 0.20 Ohm at each stage-2
 drain and 0.20 Ohm at vss, and the sparam bench at typical (schematic with
-the new leads) read 16.33 dB. DRC and LVS of the new drawing are clean
+the new wiring resistance) read 16.33 dB. DRC and LVS of the new drawing are clean
 (``signoff run signoff/core.toml --only drc,lvs``).
 
 Extracted core simulated finger by finger

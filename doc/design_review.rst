@@ -99,13 +99,13 @@ read wrong.
      - cm_damping project row
    * - DR11
      - A capacitance-only extraction leaves out the gate, drain and source
-       lead resistance of the wide stage-2 devices. Beside a transformer Q
+       wiring resistance of the wide stage-2 devices. Beside a transformer Q
        of 10 this can cost up to 3 dB where the 1 dB margin of the
        extracted gain row is not enough.
      - high
-     - layout/core.py works out the gate, drain and source lead resistance
+     - layout/core.py works out the gate, drain and source wiring resistance
        of both pairs from the squares and cuts of the drawn metal and writes
-       them into circuits/core_leads.spice, which every deck places in series
+       them into circuits/core_wiring.spice, which every deck places in series
        at the core's ports. After the via rows and wider straps of the second
        drawing they are 0.22 Ohm at each stage-2 gate, 0.20 Ohm at each
        stage-2 drain, 0.60 Ohm at each stage-1 drain and 0.20 Ohm at vss.

@@ -42,7 +42,7 @@ def join(lines):
 
 def convert(lines):
     groups = OrderedDict()
-    out, devices = [], 0
+    out, devices, place = [], 0, None
     for line in join(lines):
         words = line.split()
         if not words or not words[0].upper().startswith("X") or len(words) < 6:
@@ -62,7 +62,8 @@ def convert(lines):
             params["ad"], params["as"] = params["as"], params["ad"]
             params["pd"], params["ps"] = params["ps"], params["pd"]
         groups.setdefault((key, drain, gate, source, bulk), []).append(params)
-        out.append(None)                               # place of the RF devices
+        if place is None:
+            place = len(out)                           # the joined devices go where the first finger was
     merged = []
     for (key, drain, gate, source, bulk), fingers in groups.items():
         model, width, length = key
@@ -78,9 +79,8 @@ def convert(lines):
                           f"w={number(width) * count * 1e6:.6g}u l={length} ng={count} "
                           + " ".join(f"{name}={sums[name]:.6g}" for name in AREAS)
                           + " pre_layout=0 rfmode=1")
-    first_place = out.index(None) if None in out else len(out)
-    body = [line for line in out if line is not None]
-    return body[:first_place] + merged + body[first_place:]
+    place = len(out) if place is None else place
+    return out[:place] + merged + out[place:]
 
 
 def main(source, target):
