@@ -65,3 +65,28 @@ supply_split: venv extract
 crossings: venv extract
 	signoff sim benches/design.toml sparam compression supply_tone startup loop chain \
 		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+
+# the chip model at typical: its parameters for the logic bench, then the
+# records too long for CI (AM-AM and AM-PM at every code, sidebands against
+# tone frequency), each checked at one transistor point
+.PHONY: model_params records touchstone plots
+MODEL_RUN := build/model_typ/spec/model/typ
+TONE_RUN := build/records/supply_tone/spec/supply_tone/typ
+
+model_params: venv extract
+	signoff sim $(SIGNOFF) model --corner typ --samples 0 --out build/model_typ
+	cp $(MODEL_RUN)/model.params model/params_typ.txt
+	cp $(MODEL_RUN)/model.expected model/expected_typ.txt
+
+records: model_params
+	signoff sim $(SIGNOFF) supply_tone --corner typ --samples 0 --out build/records/supply_tone
+	python3 scripts/model_records.py model/params_typ.txt $(MODEL_RUN)/command.log \
+		$(TONE_RUN)/post.log build/records
+
+# S-parameters of every gain code at the four corners, as Touchstone files in build/touchstone
+touchstone: venv extract
+	bash scripts/touchstone.sh
+
+# the datasheet's curves, from the runs above
+plots: records touchstone
+	python3 doc/plots.py build/touchstone build/records doc

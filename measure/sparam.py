@@ -9,6 +9,7 @@ from waveform import CARRIER, LOAD, MeasureError, locate, run
 CODES = range(4)
 BAND = (2.4e9, 2.5e9)
 SWEEP = (0.1e9, 10e9)
+MATCH_FLOOR = 1e-10
 
 
 def load(folder, code):
@@ -38,6 +39,12 @@ def db(values):
 def s21_db(network, frequency=CARRIER):
     # interpolate the dB value, since a straight line between complex points shrinks |S21|
     return float(np.interp(frequency, network.f, db(network.s[:, 1, 0])))
+
+
+def reflection_db(network, port, frequency=CARRIER):
+    # floor at -200 dB, since a perfect match reads -inf and a figure must be finite
+    magnitude = np.maximum(np.abs(network.s[:, port, port]), MATCH_FLOOR)
+    return float(np.interp(frequency, network.f, db(magnitude)))
 
 
 def worst_s12_db(network):
@@ -97,6 +104,12 @@ def measure(argv):
     }
     for code, network in zip(CODES, networks):
         figures[f"ripple_code{code}_db"] = ripple_db(network)
+
+    # input and output match at 2.44 GHz
+    for name, port in [("s11", 0), ("s22", 1)]:
+        reflections = [reflection_db(network, port) for network in networks]
+        figures[f"{name}_db"] = reflections[3]
+        figures[f"{name}_max_db"] = max(reflections)
     return figures
 
 

@@ -47,6 +47,8 @@ def test_matched_attenuators(tmp_path):
     # a matched attenuator of gain a has K = (1 + a^4) / (2 a^2) and delta = a^2
     assert result["k_min"] == pytest.approx((1 + 10**-0.6) / (2 * 10**-0.3), abs=1e-4)
     assert result["delta_max"] == pytest.approx(10**-0.3, abs=1e-4)
+    assert result["s11_max_db"] == pytest.approx(-200.0, abs=1e-4)
+    assert result["s22_max_db"] == pytest.approx(-200.0, abs=1e-4)
 
 
 def test_amplifier_codes(tmp_path):
@@ -183,7 +185,8 @@ def test_command_line(tmp_path):
     assert set(result.figures) == {"gain_db", "isolation_db", "k_min", "delta_max", "peak_offset_mhz",
                                    "ripple_code0_db", "ripple_code1_db", "ripple_code2_db",
                                    "ripple_code3_db",
-                                   "step_high_db", "step_middle_db", "step_low_db"}
+                                   "step_high_db", "step_middle_db", "step_low_db",
+                                   "s11_db", "s11_max_db", "s22_db", "s22_max_db"}
 
     (tmp_path / "sparam_code0.s2p").unlink()
     result = command("sparam", tmp_path)
@@ -214,3 +217,43 @@ def test_ripple_per_code(tmp_path):
     result = call(sparam, tmp_path)
     for code, ripple in {0: 0.1, 1: 0.2, 2: 0.0, 3: 0.4}.items():
         assert result[f"ripple_code{code}_db"] == pytest.approx(ripple, abs=1e-4)
+
+
+def test_match_at_carrier(tmp_path):
+    write_codes(tmp_path, FINE, amplifier(FINE))
+    result = call(sparam, tmp_path)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert result["s22_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-4)
+    assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert result["s22_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-4)
+
+
+def test_match_between_points(tmp_path):
+    slope = 3.0 * (COARSE / 1e9 - 2.44)
+    networks = amplifier(COARSE)
+    for s in networks.values():
+        s[:, 0, 0] = 10 ** ((-15.0 + slope) / 20)
+        s[:, 1, 1] = 10 ** ((-9.0 - slope) / 20)
+    write_codes(tmp_path, COARSE, networks)
+    result = call(sparam, tmp_path)
+    assert result["s11_db"] == pytest.approx(-15.0, abs=1e-4)
+    assert result["s22_db"] == pytest.approx(-9.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("worst, other", [(0, 3), (3, 0)])
+def test_match_takes_worst_code(tmp_path, worst, other):
+    networks = amplifier(FINE)
+    networks[worst][:, 0, 0], networks[worst][:, 1, 1] = 0.5, 0.6
+    networks[other][:, 0, 0], networks[other][:, 1, 1] = 0.1, 0.05
+
+    # a mismatch away from 2.44 GHz does not count
+    networks[other][np.isclose(FINE, 2.6e9), 0, 0] = 0.9
+    networks[other][np.isclose(FINE, 2.6e9), 1, 1] = 0.9
+    write_codes(tmp_path, FINE, networks)
+
+    result = call(sparam, tmp_path)
+    assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert result["s22_max_db"] == pytest.approx(20 * math.log10(0.6), abs=1e-4)
+    code3 = (0.5, 0.6) if worst == 3 else (0.1, 0.05)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(code3[0]), abs=1e-4)
+    assert result["s22_db"] == pytest.approx(20 * math.log10(code3[1]), abs=1e-4)

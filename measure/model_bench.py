@@ -1,0 +1,240 @@
+"""Model bench: block simulations at this corner, the fit, the model run and its agreement."""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+import split_top
+from waveform import (MeasureError, dbm, numbers, read_table, read_wrdata, require_whole_cycles,
+                      tone)
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = {
+    "compress0": ("benches/model_compression.sp",
+                  {"code_high": 0, "code_low": 0, "first_dbm": -16, "step_db": 1.5, "steps": 22}),
+    "sparam": ("benches/model_sparam.sp", {}),
+    "compress3": ("benches/model_compression.sp",
+                  {"code_high": 1, "code_low": 1, "first_dbm": -26, "step_db": 1.5, "steps": 17}),
+    "enable": ("benches/model_enable.sp", {}),
+}
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op"
+                    r"|no such command|Unable to open|Undefined parameter|failed!", re.I | re.M)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def simulate(folder, name):
+    """Run one deck in its own folder and fail on any ngspice error."""
+    deck, params = DECKS[name]
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                ROOT / "circuits/gisvane.spice", ROOT / "circuits/core_wiring.spice", folder / "split.spice"]
+    lines = [f'.include "{path}"' for path in includes]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    (run_folder / "includes.spice").write_text("\n".join(lines) + "\n")
+    (run_folder / "run.sp").write_text((ROOT / deck).read_text())
+
+    with open(run_folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (run_folder / "run.log").read_text(errors="replace")
+    found = FAILED.search(text)
+    if result.returncode != 0 or found or "Doing analysis" not in text:
+        reason = found.group(0).strip() if found else f"exit {result.returncode}"
+        raise MeasureError(f"{name}: ngspice failed ({reason}), see {run_folder / 'run.log'}")
+    return run_folder
+
+
+def steps(folder):
+    """Incident input wave, stage-2 gate and output phasors, and the input power, of each step."""
+    time, (src_p, src_n, gate_p, gate_n, out_p, out_n) = read_wrdata(folder / "waves.txt", 7)
+    table = read_table(folder / "steps.txt", 3)
+    if len(table) < 4:
+        raise MeasureError(f"{folder / 'steps.txt'}: fewer than four steps")
+    rows = []
+    for start, stop, pin in table[np.argsort(table[:, 2])]:
+        require_whole_cycles(start, stop)
+        rows.append((tone(time, src_p - src_n, start, stop) / 2, tone(time, gate_p - gate_n, start, stop),
+                     tone(time, out_p - out_n, start, stop), pin))
+    incident, gate, output, pin = (np.array(column) for column in zip(*rows))
+    return incident, gate, output, pin
+
+
+def fit(folder, vdd):
+    """Model parameters and the transistors' figures from the four runs."""
+    values = {"z0": model_fit.Z0, "vdd0": vdd}
+    transistor = {}
+
+    # two-ports: stage 1 per code, stage 2 from code 3
+    couplings = []
+    for code in model_fit.CODES:
+        ports = model_fit.read_ports(folder / f"sparam/ports_code{code}.txt")
+        transistor[f"s21_code{code}"] = model_fit.two_port(ports, 1, 2)[1, 0]
+        first = model_fit.abcd(model_fit.two_port(ports, 3, 4))
+        values.update(model_fit.chain_entries(f"t1_c{code}", first))
+        if code == 3:
+            values.update(model_fit.chain_entries("t2", model_fit.abcd(model_fit.two_port(ports, 5, 6))))
+        couplings += [abs(ports[name]) for name in ("S_5_3", "S_6_3", "S_5_4", "S_6_4")]
+    transistor["split_coupling_db"] = model_fit.db(max(couplings))
+
+    # supply: gain and phase of code 3 against vdd
+    supply = {}
+    for side in ("low", "high"):
+        ports = model_fit.read_ports(folder / f"sparam/chain_vdd_{side}.txt")
+        supply[side] = (read_table(folder / f"sparam/vdd_{side}.txt", 1)[0, 0],
+                        model_fit.two_port(ports, 1, 2)[1, 0])
+    (v_low, s_low), (v_high, s_high) = supply["low"], supply["high"]
+    if not v_low < vdd < v_high:
+        raise MeasureError("the supply points do not straddle the corner's vdd")
+    nominal = transistor["s21_code3"]
+    values["s_mag"] = (abs(s_high) - abs(s_low)) / (abs(nominal) * (v_high - v_low))
+    values["s_phase"] = float(np.angle(s_high / s_low)) / (v_high - v_low)
+    transistor["supply"] = supply
+
+    # stage 1 from code 0, where it alone sees a large input
+    incident, gate, output, pin = steps(folder / "compress0")
+    values["a1"], values["p1"], values["phimax1"] = model_fit.fit_rapp(np.abs(incident), gate / incident)
+    transistor["code0"] = (incident, output, pin)
+
+    # stage 2 at the output level of code 3, after the fitted stage 1
+    incident, gate, output, pin = steps(folder / "compress3")
+    size = np.abs(incident)
+    stage1 = size * model_fit.rapp(size, values["a1"], values["p1"]) \
+        * np.exp(1j * model_fit.rapp_phase(size, values["a1"], values["phimax1"]))
+    gain3 = model_fit.s21(model_fit.stage_chains(values)[0][3] @ model_fit.stage_chains(values)[1])
+    values["a2"], values["p2"], values["phimax2"] = model_fit.fit_rapp(
+        np.abs(gain3 * stage1), output / (stage1 * incident / size))
+    transistor["code3"] = (incident, output, pin)
+
+    # turn-on from the supply current after en
+    time, (branch, enable) = read_wrdata(folder / "enable/enable.txt", 3)
+    rising = np.nonzero(enable >= vdd / 2)[0]
+    if len(rising) == 0:
+        raise MeasureError("en never rises in the enable run")
+    values["t_delay"], values["tau"], transistor["turn_on"] = model_fit.turn_on(time, -branch, time[rising[0]])
+    transistor["off_current"] = read_table(folder / "enable/off_current.txt", 1)[0, 0]
+    return values, transistor
+
+
+def probe(folder, parameters, points):
+    """Run the SystemVerilog model in Icarus on a list of (code, amplitude, vdd)."""
+    folder = folder.resolve()
+    points_file = folder / "points.txt"
+    points_file.write_text("".join(f"{code} {amplitude:.9e} {vdd:.9e}\n" for code, amplitude, vdd in points))
+    binary = folder / "probe.vvp"
+    sources = [ROOT / "model/probe_tb.sv", ROOT / "model/gisvane_model.sv", ROOT / "rtl/gain_ctrl.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *map(str, sources)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={Path(parameters).resolve()}", f"+points={points_file}"],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "probe.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"the model run failed, see {folder / 'probe.log'}")
+
+    gains, outputs, turn_on = {}, [], None
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "gain" and len(words) == 4:
+            gains[int(words[1])] = numbers(words[2:], "probe gain")
+        elif words and words[0] == "point" and len(words) == 6:
+            values = numbers(words[2:], "probe point")
+            outputs.append(complex(values[2], values[3]))
+        elif words and words[0] == "turn_on" and len(words) == 2:
+            turn_on = numbers(words[1:], "probe turn_on")[0]
+    if sorted(gains) != list(model_fit.CODES) or len(outputs) != len(points) or turn_on is None:
+        raise MeasureError(f"the model run printed an incomplete result, see {folder / 'probe.log'}")
+    return gains, np.array(outputs), turn_on
+
+
+def figures(folder, vdd):
+    values, transistor = fit(folder, vdd)
+    parameters = folder / "model.params"
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    view = "the core drawn and extracted" if "extracted by the project" in netlist else "the core on its schematic"
+    header = (f"generated by measure/model_bench.py (make model_params copies the typ run into model/)\n"
+              f"fitted at corner {corner}, {vdd} V, to the whole circuit with {view}")
+    model_fit.write_parameters(parameters, values, header)
+    expected = "".join(f"# {line}\n" for line in header.splitlines())
+    expected += "".join(f"{code} {model_fit.db(model_fit.model_gain(values, code)):.6f} "
+                        f"{math.degrees(np.angle(model_fit.model_gain(values, code))):.6f}\n"
+                        for code in model_fit.CODES)
+    (folder / "model.expected").write_text(expected)
+
+    # model runs at the transistors' own inputs
+    incident3, output3, pin3 = transistor["code3"]
+    incident0, output0, pin0 = transistor["code0"]
+    (v_low, s_low), (v_high, s_high) = transistor["supply"]["low"], transistor["supply"]["high"]
+    small = 1e-3
+    points = [(3, abs(x), vdd) for x in incident3] + [(0, abs(x), vdd) for x in incident0]
+    points += [(3, small, v_low), (3, small, v_high)]
+    gains, outputs, model_turn_on = probe(folder, parameters, points)
+    model3, model0 = outputs[:len(incident3)], outputs[len(incident3):len(incident3) + len(incident0)]
+    model_low, model_high = outputs[-2:]
+
+    result = {}
+    for code in model_fit.CODES:
+        result[f"transistor_gain_code{code}_db"] = model_fit.db(transistor[f"s21_code{code}"])
+        result[f"model_gain_code{code}_db"] = gains[code][0]
+        result[f"gain_error_code{code}_db"] = abs(gains[code][0] - model_fit.db(transistor[f"s21_code{code}"]))
+    result["gain_error_db"] = result["gain_error_code3_db"]
+    phase_error = gains[3][1] - math.degrees(np.angle(transistor["s21_code3"]))
+    result["phase_error_deg"] = abs((phase_error + 180) % 360 - 180)
+
+    # compression at code 3, and the compressed point of code 0 (DR12)
+    pout3 = [dbm(y) for y in output3]
+    result["transistor_op1db_dbm"], _ = model_fit.one_db_point(pin3, pout3)
+    result["model_op1db_dbm"], _ = model_fit.one_db_point(pin3, [dbm(y) for y in model3])
+    result["op1db_error_db"] = abs(result["model_op1db_dbm"] - result["transistor_op1db_dbm"])
+    pout0 = [dbm(y) for y in output0]
+    result["transistor_code0_op1db_dbm"], point = model_fit.one_db_point(pin0, pout0)
+    result["model_code0_pout_dbm"] = float(np.interp(point, pin0, [dbm(y) for y in model0]))
+    result["code0_compression_error_db"] = abs(result["model_code0_pout_dbm"] - result["transistor_code0_op1db_dbm"])
+
+    # supply sensitivity and turn-on
+    result["transistor_vdd_sensitivity_db_per_v"] = (model_fit.db(s_high) - model_fit.db(s_low)) / (v_high - v_low)
+    result["model_vdd_sensitivity_db_per_v"] = (model_fit.db(model_high) - model_fit.db(model_low)) / (v_high - v_low)
+    result["transistor_turn_on_us"] = transistor["turn_on"] * 1e6
+    result["model_turn_on_us"] = model_turn_on * 1e6
+    result["off_current_ua"] = transistor["off_current"] * 1e6
+    result["split_coupling_db"] = transistor["split_coupling_db"]
+    return result
+
+
+def main():
+    folder, vdd = environment()
+    (folder / "split.spice").write_text(split_top.split((ROOT / "circuits/gisvane.spice").read_text()))
+
+    # two runs at a time, the longest first, each in its own folder
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(simulate, folder, name) for name in DECKS]:
+            future.result()
+    for key, value in figures(folder, vdd).items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{key} is not finite")
+        print(f"{key} = {value:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:]:
+            raise MeasureError("takes no arguments")
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        sys.exit(f"model_bench: {error}")

@@ -1,0 +1,72 @@
+#!/usr/bin/env bash
+# Logic bench of gain_ctrl and the model in Icarus and Verilator, and the reset test
+# usage: scripts/logic_bench.sh [PARAMS [EXPECTED]]
+set -euo pipefail
+
+fail() {
+  echo "logic_bench: $*" >&2
+  exit 1
+}
+
+params=${1:-model/params_typ.txt}
+expected=${2:-model/expected_typ.txt}
+work=${SIGNOFF_DIR:-build/logic_bench}
+[[ -f $params ]] || fail "no parameter file $params"
+[[ -f $expected ]] || fail "no expected gains $expected"
+params=$(realpath "$params")
+expected=$(realpath "$expected")
+mkdir -p "$work"
+work=$(realpath "$work")
+cd "$(dirname "$0")/.."
+
+for tool in iverilog vvp verilator; do
+  command -v "$tool" > /dev/null || fail "$tool not found"
+done
+
+sources=(model/gisvane_model.sv rtl/gain_ctrl.sv)
+plusargs=("+model_params=$params" "+expected=$expected")
+
+# The count line must be there exactly once, because a bench that stops early
+# has counted nothing.
+count() {
+  local log=$1 pattern=$2 lines
+  lines=$(grep -E -c "^$pattern [0-9]+\$" "$log" || true)
+  [[ $lines == 1 ]] || fail "no count in $log"
+  grep -E "^$pattern [0-9]+\$" "$log" | awk '{print $NF}'
+}
+
+run() {
+  local log=$1
+  shift
+  if ! timeout 300 "$@" > "$log" 2>&1; then
+    cat "$log" >&2
+    fail "$1 failed, see $log"
+  fi
+}
+
+# Icarus
+run "$work/icarus_build.log" iverilog -g2012 -o "$work/logic_icarus" tests/cases/logic_tb.sv "${sources[@]}"
+run "$work/icarus.log" vvp -n "$work/logic_icarus" "${plusargs[@]}"
+failures_icarus=$(count "$work/icarus.log" "checks [0-9]+ failed")
+
+# Verilator
+run "$work/verilator_build.log" verilator --binary --timing --no-sched-zero-delay -j 2 \
+  --timescale 1ns/1ps -Mdir "$work/verilator" --top-module logic_tb -o logic_tb \
+  tests/cases/logic_tb.sv "${sources[@]}"
+grep -q -e " -c -o " "$work/verilator_build.log" || fail "no compiler lines in the Verilator build log"
+if grep -q -e "-march=native" "$work/verilator_build.log"; then
+  fail "the Verilator build compiles with -march=native"
+fi
+run "$work/verilator.log" "$work/verilator/logic_tb" "${plusargs[@]}"
+failures_verilator=$(count "$work/verilator.log" "checks [0-9]+ failed")
+
+# reset test, Icarus
+run "$work/reset_build.log" iverilog -g2012 -o "$work/reset_icarus" tests/cases/reset_tb.sv "${sources[@]}"
+run "$work/reset.log" vvp -n "$work/reset_icarus" "+model_params=$params"
+reset_unknowns=$(count "$work/reset.log" "unknowns")
+
+grep -h -e "^FAIL" -e "^UNKNOWN" "$work/icarus.log" "$work/verilator.log" "$work/reset.log" >&2 || true
+echo "failures_icarus = $failures_icarus"
+echo "failures_verilator = $failures_verilator"
+echo "failures = $((failures_icarus + failures_verilator))"
+echo "reset_unknowns = $reset_unknowns"

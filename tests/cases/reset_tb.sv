@@ -1,0 +1,89 @@
+// Power-up check of gain_ctrl and the model with en low and undriven gain pins
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  logic       en = 1'b0, gain1 = 1'bx, gain0 = 1'bx;
+  logic [3:0] grp_on, grp_off;
+  logic       bias_en;
+  real        vdd = 0.0, in_re = 0.0, in_im = 0.0;
+  real        out_re, out_im;
+  logic [1:0] code;
+  logic       active, settled;
+
+  // a second model with its groups left unknown and bias_en low
+  logic [3:0] loose_groups = 4'bxxxx;
+  real        loose_re, loose_im;
+  logic [1:0] loose_code;
+  logic       loose_active, loose_settled;
+
+  logic levels [2] = '{1'bx, 1'bz};
+  int unknowns = 0;
+
+  gain_ctrl decoder (
+    .en(en), .gain1(gain1), .gain0(gain0),
+    .grp_on(grp_on), .grp_off(grp_off), .bias_en(bias_en)
+  );
+
+  gisvane_model model (
+    .bias_en(bias_en), .grp_on(grp_on), .vdd(vdd), .in_re(in_re), .in_im(in_im),
+    .out_re(out_re), .out_im(out_im), .code(code), .active(active), .settled(settled)
+  );
+
+  gisvane_model loose (
+    .bias_en(1'b0), .grp_on(loose_groups), .vdd(vdd), .in_re(in_re), .in_im(in_im),
+    .out_re(loose_re), .out_im(loose_im), .code(loose_code), .active(loose_active),
+    .settled(loose_settled)
+  );
+
+  task automatic note(input bit unknown, input string what);
+    if (unknown) begin
+      unknowns++;
+      $display("UNKNOWN %s", what);
+    end
+  endtask
+
+  // Icarus 13 returns 1 for $isunknown of a concatenation inside an if, so we
+  // look for X or Z through the XOR reduction of each output instead.
+  task automatic count_model(input string when, input logic [1:0] level, input logic on,
+                             input logic ready, input real re, input real im);
+    note((^level) === 1'bx, $sformatf("%s: code=%b", when, level));
+    note((^on) === 1'bx, $sformatf("%s: active=%b", when, on));
+    note((^ready) === 1'bx, $sformatf("%s: settled=%b", when, ready));
+    note(!model.is_finite(re), $sformatf("%s: out_re=%g", when, re));
+    note(!model.is_finite(im), $sformatf("%s: out_im=%g", when, im));
+  endtask
+
+  task automatic count(input string when);
+    note((^grp_on) === 1'bx, $sformatf("%s: grp_on=%b", when, grp_on));
+    note((^grp_off) === 1'bx, $sformatf("%s: grp_off=%b", when, grp_off));
+    note((^bias_en) === 1'bx, $sformatf("%s: bias_en=%b", when, bias_en));
+    count_model(when, code, active, settled, out_re, out_im);
+    count_model({when, ", groups ", $sformatf("%b", loose_groups)},
+                loose_code, loose_active, loose_settled, loose_re, loose_im);
+  endtask
+
+  initial begin : run
+    #1;
+    count("at power-up, gain pins x");
+
+    foreach (levels[high])
+      foreach (levels[low]) begin
+        gain1 = levels[high];
+        gain0 = levels[low];
+        loose_groups = {levels[high], levels[low], levels[low], levels[high]};
+        in_re = 0.1;
+        vdd = 1.2;
+        #1;
+        count($sformatf("gain1=%b gain0=%b", gain1, gain0));
+      end
+
+    // nothing may start while en stays low
+    #1000;
+    count("1 us later");
+
+    $display("unknowns %0d", unknowns);
+    $finish(0);
+  end
+
+endmodule
