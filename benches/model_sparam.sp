@@ -31,6 +31,11 @@ set wr_vecnames
 op
 let vnominal = v(vdd)
 set vnominal = $&vnominal
+
+* stage currents of the chain at code 3, from its transformer primaries
+let stage1 = l.x1.xsignal.xt1.lpb#branch - l.x1.xsignal.xt1.lpa#branch
+let stage2 = l.x1.xsignal.xt2.lpb#branch - l.x1.xsignal.xt2.lpa#branch
+echo "$&stage1 $&stage2" > currents.txt
 set vstep = 0.02
 
 * every code at the corner's supply

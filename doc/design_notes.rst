@@ -300,3 +300,48 @@ inside -40 dBc, and the stretch -50 dBc missed at all four), ota1 headroom
 0.009 % in the start-up bench. The four crossings stay in benches/design.toml,
 whose rows are those of signoff/gisvane.toml, so ``make crossings`` repeats
 the cases.
+
+Code-0 sweep of the model bench short of its 1 dB point
+-------------------------------------------------------
+
+The first code-0 sweep of benches/model_compression.sp ran from -20 to
++10 dBm, expecting stage 1 to compress at code 0 long before stage 2. At
+typical on the extracted core it ended at 0.96 dB of compression, and the
+model bench stopped with "no 1 dB compression within the sweep". The
+stage-2 gate swing showed why. The stage-1 block at code 0 expands by up to
+0.8 dB near 12 dBm in and loses 1 dB only near 15 dBm, while the output
+stage reaches its 1 dB point at about 9 dBm out, close to where it does at
+code 3. The sweep now runs from -16 to +15.5 dBm in 22 steps.
+
+Stage-1 compression follows the code
+------------------------------------
+
+In the same runs the stage-1 block (incident wave to the stage-2 gates) lost
+0.32 dB at the code-3 1 dB point but nothing at code 0 for the same input,
+because at code 3 eight units swing the stage-1 drains eight times as far.
+An input-referred stage-1 fit taken at code 3 would compress code 0 near
+-5 dBm in, which is the failure of the design review's DR12. So stage 1 is
+fitted at code 0, where it alone sees a large input, and stage 2 on the
+whole code-3 compression after it, which takes in the stage-1 drain share.
+The model's output 1 dB point at code 3 is then within 0.2 dB, and its
+output at the code-0 1 dB input is 0.43 dB low on the extracted core and
+1.10 dB low on the schematic at typical. A project row of 1 dB on that
+code-0 figure was tried and removed, since the specification sets no limit
+on it and the schematic already misses it; the figure is printed at every
+corner.
+
+Control-language strings in ngspice
+-----------------------------------
+
+In benches/model_sparam.sp a loop ``foreach side low high`` with
+``if $side = low`` took the else branch both times, because ``if`` compares
+numbers, and the low-supply point was never written. The loop now runs over
+-1 and 1. ``wrdata ports_code$code.txt`` also failed ("code.txt: no such
+variable"), so each file name is set in its own branch.
+
+Noise under KLU
+---------------
+
+ngspice 45 stops a .noise run under ``.options klu`` with "Noise simulation
+is not (yet) supported", so benches/noise.sp keeps the default sparse
+solver. The run then takes 15 s at typical on the extracted core.

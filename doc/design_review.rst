@@ -33,8 +33,11 @@ read wrong.
      - A product of stage gains across the unmatched stage-2 gate interface
        misses the chain gain by several dB.
      - high
-     - The model cascades both blocks' full two-port data at 2.44 GHz.
-     - model_agreement row (the model is not built yet, listed as pending)
+     - The model cascades both blocks' full two-port data at 2.44 GHz, each
+       block simulated in place with the chain split at the stage-2 gates.
+     - model_agreement row at every corner; model.stage_product_error_db
+       prints what a product of the two gains would miss (about 15 dB at
+       typical); tests/test_model_fit.py cascades a known mismatched pair
    * - DR3
      - Off units' Cc load the 25 Ohm input node and on units' output
        conductance loads the tank, so the gain steps drift from 6 dB.
@@ -118,8 +121,9 @@ read wrong.
      - medium
      - The model compresses stage 1, applies the code's gain, then
        compresses stage 2, and one compressed point at code 0 is compared
-       with the transistors. The model is not built yet.
-     - listed as pending with the model
+       with the transistors.
+     - model.code0_compression_error_db at every corner, printed (no row),
+       and the code-0 record of ``make records`` in the datasheet
    * - DR13
      - At the output 1 dB compression point the thin-oxide stage-1 drains
        peak at 1.67 V at typical and higher at fast_cold, over the 1.5 V

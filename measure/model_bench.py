@@ -88,6 +88,7 @@ def fit(folder, vdd):
         values.update(model_fit.chain_entries(f"t1_c{code}", first))
         if code == 3:
             values.update(model_fit.chain_entries("t2", model_fit.abcd(model_fit.two_port(ports, 5, 6))))
+            transistor["stage_product"] = model_fit.two_port(ports, 3, 4)[1, 0] * model_fit.two_port(ports, 5, 6)[1, 0]
         couplings += [abs(ports[name]) for name in ("S_5_3", "S_6_3", "S_5_4", "S_6_4")]
     transistor["split_coupling_db"] = model_fit.db(max(couplings))
 
@@ -119,6 +120,8 @@ def fit(folder, vdd):
     values["a2"], values["p2"], values["phimax2"] = model_fit.fit_rapp(
         np.abs(gain3 * stage1), output / (stage1 * incident / size))
     transistor["code3"] = (incident, output, pin)
+    transistor["stage_gains"] = (gate[0] / incident[0], output[0] / gate[0])
+    transistor["currents"] = read_table(folder / "sparam/currents.txt", 2)[0]
 
     # turn-on from the supply current after en
     time, (branch, enable) = read_wrdata(folder / "enable/enable.txt", 3)
@@ -194,18 +197,38 @@ def figures(folder, vdd):
         result[f"model_gain_code{code}_db"] = gains[code][0]
         result[f"gain_error_code{code}_db"] = abs(gains[code][0] - model_fit.db(transistor[f"s21_code{code}"]))
     result["gain_error_db"] = result["gain_error_code3_db"]
+
+    # what a product of the two blocks' own gains would miss (DR2)
+    result["stage_product_error_db"] = abs(model_fit.db(transistor["stage_product"]) - model_fit.db(transistor["s21_code3"]))
     phase_error = gains[3][1] - math.degrees(np.angle(transistor["s21_code3"]))
     result["phase_error_deg"] = abs((phase_error + 180) % 360 - 180)
 
     # compression at code 3, and the compressed point of code 0 (DR12)
     pout3 = [dbm(y) for y in output3]
-    result["transistor_op1db_dbm"], _ = model_fit.one_db_point(pin3, pout3)
+    result["transistor_op1db_dbm"], point = model_fit.one_db_point(pin3, pout3)
     result["model_op1db_dbm"], _ = model_fit.one_db_point(pin3, [dbm(y) for y in model3])
     result["op1db_error_db"] = abs(result["model_op1db_dbm"] - result["transistor_op1db_dbm"])
+    for name, output in (("transistor", output3), ("model", model3)):
+        shift = np.degrees(np.unwrap(np.angle(output / incident3 / (output[0] / incident3[0]))))
+        result[f"{name}_am_pm_deg"] = float(np.interp(point, pin3, shift))
+    result["am_pm_error_deg"] = abs(result["model_am_pm_deg"] - result["transistor_am_pm_deg"])
     pout0 = [dbm(y) for y in output0]
     result["transistor_code0_op1db_dbm"], point = model_fit.one_db_point(pin0, pout0)
     result["model_code0_pout_dbm"] = float(np.interp(point, pin0, [dbm(y) for y in model0]))
     result["code0_compression_error_db"] = abs(result["model_code0_pout_dbm"] - result["transistor_code0_op1db_dbm"])
+
+    # error budget: block gains in place, stage currents, and the 1 dB points of
+    # both fitted stages put together by the cascade formula at code 3
+    stage1, stage2 = transistor["stage_gains"]
+    result["stage1_gain_db"] = model_fit.db(stage1)
+    result["stage2_gain_db"] = model_fit.db(stage2)
+    result["stage1_current_ma"], result["stage2_current_ma"] = (1e3 * value for value in transistor["currents"])
+    result["stage1_ip1db_dbm"] = dbm(model_fit.one_db_amplitude(values["a1"], values["p1"]))
+    result["stage2_op1db_dbm"] = dbm(model_fit.one_db_amplitude(values["a2"], values["p2"])) - 1
+    stage1_at_output = abs(model_fit.model_gain(values, 3)) ** 2 * 10 ** ((result["stage1_ip1db_dbm"] - 1) / 10)
+    result["stage1_op1db_dbm"] = 10 * math.log10(stage1_at_output)
+    cascade = 1 / (1 / 10 ** (result["stage2_op1db_dbm"] / 10) + 1 / stage1_at_output)
+    result["cascade_op1db_dbm"] = 10 * math.log10(cascade)
 
     # supply sensitivity and turn-on
     result["transistor_vdd_sensitivity_db_per_v"] = (model_fit.db(s_high) - model_fit.db(s_low)) / (v_high - v_low)

@@ -1,0 +1,429 @@
+Gisvane datasheet
+=================
+
+Gisvane is a 2.44 GHz differential driver amplifier for IHP SG13G2 at 1.2 V.
+It takes a 100 Ohm differential signal and drives a power amplifier whose
+input is 100 Ohm in parallel with 200 fF. Two neutralized common-source pairs
+give the gain. Stage 1 has eight thin-oxide unit pairs in groups of 1, 1, 2
+and 4 units, which a 2-bit gain code switches, and stage 2 is a thick-oxide
+pair whose drains swing above the supply. Lumped transformers couple the
+stages and drive the load. A beta-multiplier reference and two replica
+gate-bias loops set both stages' currents, and en powers the whole block
+down.
+
+Unless a line says otherwise, every figure here comes from the
+``signoff run signoff/gisvane.toml`` that ``make test`` made in ``.ci/run``
+on a clean clone (the sign-off run), with the core drawn, extracted and its
+RF fingers joined, and the other blocks on their schematics. Figures marked
+*model* come from the real-number SystemVerilog model, and figures marked
+*schematic* from ``signoff sim signoff/gisvane.toml sparam noise model
+--corner typ --samples 0 --schematic``, with the core on its schematic
+netlist.
+
+Error budget
+------------
+
+The budget splits the chain at the stage-2 gates. Stage 1 is taken from the
+incident wave at the input to the stage-2 gates, with the terminations, Cc
+and the interstage in place, and stage 2 from the gates to the load, so the
+two gains in dB add up to the chain's S21 exactly. Compression is put
+together by the cascade formula, 1/OP1 = 1/OP1\ :sub:`2` +
+1/(G\ :sub:`2` OP1\ :sub:`1`), where OP1\ :sub:`1` is the stage-1 point
+referred to the output. The allocation is the plan's, after the first
+transistor cut doubled the stage-1 current (the Gisvane architecture,
+sections Budgets and As built in the first transistor cut). The checks come
+from the model bench, which simulates both blocks in place at every corner
+and fits each stage's compression where that stage dominates (stage 1 at
+code 0, stage 2 at code 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Item, code 3
+     - Allocated
+     - Typical
+     - Worst corner
+   * - Stage-1 gain
+     - 8 dB
+     - 6.92 dB
+     - @S1GAIN_WORST@
+   * - Stage-2 gain
+     - 11 dB
+     - 10.68 dB
+     - @S2GAIN_WORST@
+   * - Chain gain (limit 12 dB)
+     - 19 dB
+     - 17.63 dB
+     - @GAIN_WORST@
+   * - Stage-1 current
+     - 12 mA
+     - 11.71 mA
+     - @S1I_WORST@
+   * - Stage-2 current
+     - 16 mA
+     - 17.23 mA
+     - @S2I_WORST@
+   * - Supply power (limit 44 mW, typical only)
+     - 34 mW
+     - 35.2 mW
+     - typical only
+   * - Stage-1 1 dB point referred to the output
+     - 15 dBm or more
+     - @S1OP_TYP@ dBm
+     - @S1OP_WORST@
+   * - Stage-2 output 1 dB point
+     - 5.0 dBm, 3.5 dBm worst
+     - 7.91 dBm
+     - @S2OP_WORST@
+   * - Chain output 1 dB point by the cascade formula
+     - 4.6 dBm, 3.1 dBm worst
+     - 7.90 dBm
+     - @CASCADE_WORST@
+   * - Chain output 1 dB point, compression bench (limit 2 dBm)
+     -
+     - 8.04 dBm
+     - @OP1DB_WORST@
+
+The plan allocated 10 dB to stage 1 from its own gates, less 2 dB for Rt and
+Cc, which is the 8 dB above, and 2 x 3 mA. The first cut doubled the
+stage-1 current because the stage-2 gates are a lossy load (about 3.6 pF
+with 12.8 mS a side), so the allocation carries 12 mA and 34 mW. The chain
+lands 1.4 dB under its allocation at typical, 1.1 dB of it in stage 1.
+
+The stage-2 point is fitted to the whole code-3 compression, so it carries
+the share of the stage-1 drains, whose swing is largest at code 3 (at
+typical the stage-1 block loses 0.3 dB at the code-3 1 dB point). At code 0
+the stage-1 block loses less than 1 dB up to about 15 dBm in, which is why
+its fitted input point lies so high and why the cascade result agrees with
+the compression bench.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Type
+     - Function
+   * - in_p, in_n
+     - RF input
+     - 100 Ohm differential, terminated on chip by 50 Ohm rppd to vss on each side, so the pins sit at 0 V
+   * - out_p, out_n
+     - RF output
+     - into the PA input, 100 Ohm in parallel with 200 fF; the output transformer's secondary has its centre tap at vss
+   * - en
+     - CMOS input
+     - high enables the reference, both bias loops and the gain decoder; low powers the block down and defines every decoder output
+   * - gain1, gain0
+     - CMOS inputs
+     - static gain code (table below); ignored while en is low
+   * - vdd
+     - supply
+     - 1.2 V nominal
+   * - vss
+     - ground
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 20 20 20
+
+   * - Code
+     - gain1 gain0
+     - Units on
+     - S21, typical
+     - S21, model
+     - Noise figure estimate
+   * - 3
+     - 1 1
+     - 8
+     - 17.63 dB
+     - 17.63 dB
+     - 8.79 dB
+   * - 2
+     - 1 0
+     - 4
+     - 11.80 dB
+     - 11.80 dB
+     - 12.39 dB
+   * - 1
+     - 0 1
+     - 2
+     - 5.91 dB
+     - 5.91 dB
+     - 16.16 dB
+   * - 0
+     - 0 0
+     - 1
+     - -0.11 dB
+     - -0.11 dB
+     - 20.34 dB
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Sign-off corners
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.08, 1.20 and 1.32 V
+   * - Temperature
+     - -20 to 85 C
+     - -20, 27 and 85 C
+   * - Carrier
+     - 2.4 to 2.5 GHz
+     - 2.44 GHz
+   * - Source
+     - 100 Ohm differential
+     -
+   * - Load
+     - 100 Ohm in parallel with 200 fF, differential
+     -
+
+The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
+slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C). The slow
+corners take the resistors, capacitors and bipolars at wcs and fast_cold at
+bcs. Offsets and gain errors are untrimmed.
+
+Results by corner
+-----------------
+
+The tables below hold the extracted core at each corner, written by
+``doc/results.py`` from the run folders of the sign-off run. The schematic
+column of the README holds the same benches with the core on its schematic,
+at typical. On the schematic at typical the model bench read 16.03 dB of
+S21 at code 3 and a model error of 0.000 dB, and the noise bench
+read 8.69 dB at code 3.
+
+.. include:: results.rst
+
+The isolation row also holds over the 30-sample mismatch run at typical,
+and so do the gain row and the three gain steps (README). The start-up bench
+reads the reference within @STARTUP_WORST@ % of its final value 2 us after
+the supply ramp at every corner.
+
+Absolute maximum input
+----------------------
+
+The compression bench steps the input at code 3 and records the drain peaks
+of both stages. The absolute maximum input is the available input power at
+which the first drain reaches the drain-source maximum of its model card
+(1.5 V for the thin-oxide stage 1, 3.3 V for the thick-oxide stage 2). It
+is @MAXIN_TYP@ dBm at typical and @MAXIN_WORST@ dBm at the worst corner
+(@MAXIN_CORNER@), and stage 1 reaches its limit first. Up to the output
+1 dB point every drain stays inside its limit at every corner.
+
+Supply current
+--------------
+
+The supply current at code 3 is read from the operating point of the chain
+bench, and the supply power from its transient. Typical: @I_TYP@ mA and
+35.2 mW, against the 44 mW of the specification. Over the corners the
+current runs from @I_MIN@ to @I_MAX@ mA. ``make crossings`` (second run,
+design notes) read 44.6 mA and 59.0 mW at ff, 85 C, 1.32 V, the highest of
+any case, 39.1 mA at ff, 85 C, 1.08 V, 35.8 mA at ss, 85 C, 1.08 V with fast
+passives and 25.4 mA at ff, -20 C, 1.32 V with slow passives. The
+specification holds the supply power at typical only.
+
+With en low the block draws @OFF_TYP@ uA at typical (@OFF_MAX@ uA at most
+over the corners), almost all of it in the rhigh divider that sets vref.
+The divider stays on so that vref is ready when en rises.
+
+Turn-on
+-------
+
+The model bench raises en through 1 kOhm with a 1 ns edge while the supply
+is up and records the supply current. The two stages come up one after the
+other as each replica loop slews its 20 pF dominant capacitor. The current
+is within 1% of its final value @TON_TYP@ us after en at typical and
+@TON_MAX@ us at the slowest corner (@TON_CORNER@). The model reproduces this
+with a delay and a first-order rise that pass 10% and 99% of the final
+current at the same times.
+
+Chip model
+----------
+
+model/gisvane_model.sv is a real-number SystemVerilog model on the complex
+envelope at 2.44 GHz. It runs in Icarus Verilog and in Verilator. For an
+incident input wave x it gives the voltage y across the load:
+
+* stage 1, input-referred: u = x rapp(|x|; a1, p1) exp(j phi(|x|; a1, phimax1))
+* code and supply: v = G(code) u (1 + s_mag (vdd - vdd0)) exp(j s_phase (vdd - vdd0))
+* stage 2, output-referred: y = g_on(t) v rapp(|v|; a2, p2) exp(j phi(|v|; a2, phimax2))
+
+with rapp(A; a, p) = (1 + (A/a)\ :sup:`2p`)\ :sup:`-1/2p` and
+phi(A; a, phimax) = phimax (A/a)\ :sup:`2` / (1 + (A/a)\ :sup:`2`).
+G(code) = 2 / (A + B/Z0 + C Z0 + D) is worked out from the product of the
+stage-1 block's chain matrix for that code and the stage-2 block's chain
+matrix. A product of the two blocks' own gains would miss the chain by
+@PRODUCT_TYP@ dB at typical (design review, DR2), because the stage-2 gates
+reflect almost all of what reaches them. Stage 1 compresses before the
+code's gain and stage 2 after it, so each code compresses at its own input
+level (DR12). g_on is 0 while bias_en is low, and after it rises stays 0
+for t_delay and then rises as 1 - exp(-(t - t_delay)/tau).
+
+The model bench (``measure/model_bench.py``, a command bench of
+signoff/gisvane.toml) does this at every corner. It runs four ngspice decks
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two at a time:
+
+* benches/model_sparam.sp: S-parameters at 2.44 GHz of the chain and of a
+  copy split at the stage-2 gates (joined at dc through 1 H), for every code,
+  and of the chain at vdd +/- 20 mV,
+* benches/model_compression.sp at code 3 and at code 0, with the input
+  stepped in 1.5 dB steps and the input, stage-2 gate and output recorded,
+* benches/model_enable.sp, the supply current as en rises.
+
+It fits the parameters, writes them to model.params in its run folder, runs
+the model in Icarus (model/probe_tb.sv) at the transistors' own inputs and
+prints the comparison. ``make model_params`` copies the typical fit to
+model/params_typ.txt, which the logic bench uses. A corner takes about
+80 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Model against the transistors
+     - Typical
+     - Worst corner
+   * - Gain error at code 3 (limit 0.5 dB)
+     - @MERR_TYP@ dB
+     - @MERR_WORST@ dB
+   * - Gain error at code 0
+     - @MERR0_TYP@ dB
+     - @MERR0_WORST@ dB
+   * - Output 1 dB point error, code 3
+     - @OPE_TYP@ dB
+     - @OPE_WORST@ dB
+   * - AM-PM error at the code-3 1 dB point
+     - @AMPM_TYP@ deg
+     - @AMPM_WORST@ deg
+   * - Output error at the code-0 1 dB input
+     - @C0_TYP@ dB
+     - @C0_WORST@ dB
+
+The code-3 gain agrees to the last digit because the chain and the cascade
+of its two halves are the same small-signal circuit. The code-0 gain is off
+by a few thousandths of a dB because the stage-2 matrix is taken at code 3
+for every code.
+
+Long records
+~~~~~~~~~~~~
+
+``make records`` uses the model on the typical fit for what is too long for
+CI, and checks each curve at one transistor point. Its last run gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Record, typical
+     - Model
+     - Transistors
+     - Error
+   * - Output 1 dB point, code 3
+     - 7.91 dBm
+     - 8.00 dBm
+     - 0.09 dB
+   * - Output 1 dB point, code 0
+     - 7.91 dBm
+     - 8.97 dBm
+     - 1.06 dB
+   * - Larger sideband at 10 MHz, 0 dBm out
+     - -46.2 dBc
+     - -45.8 dBc
+     - 0.4 dB
+
+The code-0 record misses by about 1 dB. At code 0 the stage-1 unit expands
+by up to 0.8 dB before it compresses (its gain rises with a gate swing of
+several hundred millivolts), which a Rapp stage cannot follow, and the
+stage-2 fit carries the stage-1 drain compression of code 3 into every
+code. The model's sidebands are flat from 100 kHz to 100 MHz (spread
+0.00 dB), because its supply sensitivity has no frequency dependence. The
+transistor bench is run at 10 MHz only. The AM-PM of the model is small
+against the transistors, which turn by about 1 degree at the code-3 1 dB
+point and by up to 4 degrees at code 0.
+
+Logic
+-----
+
+rtl/gain_ctrl.sv decodes the gain pins into the four groups, grp_on =
+{en g1 g0, en g1, en (g1 + g0), en} from group 3 down to group 0, with
+grp_off its complement and bias_en = en. Yosys maps it to kit cells for the
+transistor runs (circuits/gain_ctrl.spice). The logic bench
+(scripts/logic_bench.sh) runs the decoder and the model together in Icarus
+and in Verilator, at every code with en high and low, and checks the groups,
+the model's gain and phase per code against the Python cascade of the same
+parameters, a zero output with en low and the turn-on. The Icarus reset test
+holds en low with the gain pins at x and then z and counts unknown outputs
+of the decoder and the model.
+
+The decoder also goes through the kit's stock OpenROAD flow (flow/run.sh)
+with a virtual 20 ns clock, 4 ns input and output delays, and OpenSTA at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5%
+derate on cells and nets. Both corners use the flow's one parasitic
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Logic figure
+     - Result
+     - Limit
+   * - Failed checks, Icarus and Verilator
+     - @LB_FAIL@
+     - 0
+   * - Unknown outputs in the reset test
+     - @LB_RESET@
+     - 0
+   * - Worst setup slack, slow and fast
+     - @SETUP@ ns
+     - at least 0
+   * - Worst hold slack, slow and fast
+     - @HOLD@ ns
+     - at least 0
+   * - Router violations
+     - @ROUTE@
+     - 0
+
+Curves
+------
+
+.. image:: s21_codes.png
+
+S21 of every code at typical and of code 3 at the other corners, from
+``make touchstone`` (extracted core).
+
+.. image:: am_curves.png
+
+AM-AM and AM-PM of the model at every code, from ``make records``. The
+dashed lines are the transistors' output 1 dB points at codes 3 and 0.
+
+.. image:: sidebands.png
+
+The larger supply-tone sideband of the model against tone frequency, with
+the transistor point at 10 MHz, from ``make records``.
+
+.. image:: core_layout.png
+
+The drawn core (``make layout_picture``).
+
+``make plots`` redraws the first three from the runs named above.
+
+S-parameter files
+-----------------
+
+``make touchstone`` writes the S-parameters of every code at every corner
+as Touchstone files, build/touchstone/gisvane_CORNER_codeN.s2p, 0.1 to
+10 GHz, 100 Ohm differential on both ports, with the PA capacitance inside
+port 2. They are made from the extracted core and are not kept in the
+repository.
