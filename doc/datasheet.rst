@@ -47,43 +47,43 @@ code 0, stage 2 at code 3).
    * - Stage-1 gain
      - 8 dB
      - 6.92 dB
-     - @S1GAIN_WORST@
+     - 5.70 dB (fast_cold)
    * - Stage-2 gain
      - 11 dB
      - 10.68 dB
-     - @S2GAIN_WORST@
+     - 8.81 dB (slow_cold)
    * - Chain gain (limit 12 dB)
      - 19 dB
      - 17.63 dB
-     - @GAIN_WORST@
+     - 16.69 dB (slow_hot)
    * - Stage-1 current
      - 12 mA
      - 11.71 mA
-     - @S1I_WORST@
+     - 7.61 to 12.89 mA
    * - Stage-2 current
      - 16 mA
      - 17.23 mA
-     - @S2I_WORST@
+     - 10.91 to 19.12 mA
    * - Supply power (limit 44 mW, typical only)
      - 34 mW
      - 35.2 mW
      - typical only
    * - Stage-1 1 dB point referred to the output
      - 15 dBm or more
-     - @S1OP_TYP@ dBm
-     - @S1OP_WORST@
+     - 32.0 dBm
+     - 28.6 dBm (slow_hot)
    * - Stage-2 output 1 dB point
      - 5.0 dBm, 3.5 dBm worst
      - 7.91 dBm
-     - @S2OP_WORST@
+     - 5.86 dBm (slow_hot)
    * - Chain output 1 dB point by the cascade formula
      - 4.6 dBm, 3.1 dBm worst
      - 7.90 dBm
-     - @CASCADE_WORST@
+     - 5.84 dBm (slow_hot)
    * - Chain output 1 dB point, compression bench (limit 2 dBm)
      -
      - 8.04 dBm
-     - @OP1DB_WORST@
+     - 6.01 dBm (slow_hot)
 
 The plan allocated 10 dB to stage 1 from its own gates, less 2 dB for Rt and
 Cc, which is the 8 dB above, and 2 x 3 mA. The first cut doubled the
@@ -196,7 +196,8 @@ bcs. Offsets and gain errors are untrimmed.
 Results by corner
 -----------------
 
-The tables below hold the extracted core at each corner, written by
+The tables below hold the extracted core at each corner (the model rows
+hold the model against the transistors of the same run), written by
 ``doc/results.py`` from the run folders of the sign-off run. The schematic
 column of the README holds the same benches with the core on its schematic,
 at typical. On the schematic at typical the model bench read 16.03 dB of
@@ -207,7 +208,7 @@ read 8.69 dB at code 3.
 
 The isolation row also holds over the 30-sample mismatch run at typical,
 and so do the gain row and the three gain steps (README). The start-up bench
-reads the reference within @STARTUP_WORST@ % of its final value 2 us after
+reads the reference within 0.009 % of its final value 2 us after
 the supply ramp at every corner.
 
 Absolute maximum input
@@ -217,23 +218,23 @@ The compression bench steps the input at code 3 and records the drain peaks
 of both stages. The absolute maximum input is the available input power at
 which the first drain reaches the drain-source maximum of its model card
 (1.5 V for the thin-oxide stage 1, 3.3 V for the thick-oxide stage 2). It
-is @MAXIN_TYP@ dBm at typical and @MAXIN_WORST@ dBm at the worst corner
-(@MAXIN_CORNER@), and stage 1 reaches its limit first. Up to the output
+is -4.7 dBm at typical and -5.8 dBm at the worst corner
+(fast_cold). Up to the output
 1 dB point every drain stays inside its limit at every corner.
 
 Supply current
 --------------
 
 The supply current at code 3 is read from the operating point of the chain
-bench, and the supply power from its transient. Typical: @I_TYP@ mA and
+bench, and the supply power from its transient. Typical: 29.2 mA and
 35.2 mW, against the 44 mW of the specification. Over the corners the
-current runs from @I_MIN@ to @I_MAX@ mA. ``make crossings`` (second run,
+current runs from 18.7 to 32.3 mA. ``make crossings`` (second run,
 design notes) read 44.6 mA and 59.0 mW at ff, 85 C, 1.32 V, the highest of
 any case, 39.1 mA at ff, 85 C, 1.08 V, 35.8 mA at ss, 85 C, 1.08 V with fast
 passives and 25.4 mA at ff, -20 C, 1.32 V with slow passives. The
 specification holds the supply power at typical only.
 
-With en low the block draws @OFF_TYP@ uA at typical (@OFF_MAX@ uA at most
+With en low the block draws 11.1 uA at typical (14.5 uA at most
 over the corners), almost all of it in the rhigh divider that sets vref.
 The divider stays on so that vref is ready when en rises.
 
@@ -243,8 +244,8 @@ Turn-on
 The model bench raises en through 1 kOhm with a 1 ns edge while the supply
 is up and records the supply current. The two stages come up one after the
 other as each replica loop slews its 20 pF dominant capacitor. The current
-is within 1% of its final value @TON_TYP@ us after en at typical and
-@TON_MAX@ us at the slowest corner (@TON_CORNER@). The model reproduces this
+is within 1% of its final value 5.71 us after en at typical and
+9.92 us at the slowest corner (slow_cold). The model reproduces this
 with a delay and a first-order rise that pass 10% and 99% of the final
 current at the same times.
 
@@ -264,7 +265,7 @@ phi(A; a, phimax) = phimax (A/a)\ :sup:`2` / (1 + (A/a)\ :sup:`2`).
 G(code) = 2 / (A + B/Z0 + C Z0 + D) is worked out from the product of the
 stage-1 block's chain matrix for that code and the stage-2 block's chain
 matrix. A product of the two blocks' own gains would miss the chain by
-@PRODUCT_TYP@ dB at typical (design review, DR2), because the stage-2 gates
+14.9 dB at typical (design review, DR2), because the stage-2 gates
 reflect almost all of what reaches them. Stage 1 compresses before the
 code's gain and stage 2 after it, so each code compresses at its own input
 level (DR12). g_on is 0 while bias_en is low, and after it rises stays 0
@@ -295,20 +296,20 @@ model/params_typ.txt, which the logic bench uses. A corner takes about
      - Typical
      - Worst corner
    * - Gain error at code 3 (limit 0.5 dB)
-     - @MERR_TYP@ dB
-     - @MERR_WORST@ dB
+     - 0.000 dB
+     - 0.000 dB
    * - Gain error at code 0
-     - @MERR0_TYP@ dB
-     - @MERR0_WORST@ dB
+     - 0.004 dB
+     - 0.006 (fast_cold) dB
    * - Output 1 dB point error, code 3
-     - @OPE_TYP@ dB
-     - @OPE_WORST@ dB
+     - 0.15 dB
+     - 0.20 (slow_hot) dB
    * - AM-PM error at the code-3 1 dB point
-     - @AMPM_TYP@ deg
-     - @AMPM_WORST@ deg
+     - 1.36 deg
+     - 3.77 (slow_cold) deg
    * - Output error at the code-0 1 dB input
-     - @C0_TYP@ dB
-     - @C0_WORST@ dB
+     - 0.43 dB
+     - 1.25 (slow_cold) dB
 
 The code-3 gain agrees to the last digit because the chain and the cascade
 of its two halves are the same small-signal circuit. The code-0 gain is off
@@ -348,9 +349,11 @@ several hundred millivolts), which a Rapp stage cannot follow, and the
 stage-2 fit carries the stage-1 drain compression of code 3 into every
 code. The model's sidebands are flat from 100 kHz to 100 MHz (spread
 0.00 dB), because its supply sensitivity has no frequency dependence. The
-transistor bench is run at 10 MHz only. The AM-PM of the model is small
-against the transistors, which turn by about 1 degree at the code-3 1 dB
-point and by up to 4 degrees at code 0.
+transistor bench is run at 10 MHz only. The model's AM-PM is weaker than the
+transistors'. At the code-3 1 dB point the transistors turn by 1.4 degrees
+at typical and 5.4 degrees at slow_cold, the model by 0.05 and 1.7 degrees,
+and at code 0 they turn by about 5 degrees near their 1 dB point at
+typical.
 
 Logic
 -----
@@ -380,19 +383,19 @@ extraction.
      - Result
      - Limit
    * - Failed checks, Icarus and Verilator
-     - @LB_FAIL@
+     - 0
      - 0
    * - Unknown outputs in the reset test
-     - @LB_RESET@
+     - 0
      - 0
    * - Worst setup slack, slow and fast
-     - @SETUP@ ns
+     - 11.046 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - @HOLD@ ns
+     - 0.703 ns
      - at least 0
    * - Router violations
-     - @ROUTE@
+     - 0
      - 0
 
 Curves

@@ -28,6 +28,7 @@ TABLES = {
         ("noise", "nf_db_code2", "noise figure estimate, code 2", "dB", 2),
         ("noise", "nf_db_code1", "noise figure estimate, code 1", "dB", 2),
         ("noise", "nf_db_code0", "noise figure estimate, code 0", "dB", 2),
+        ("noise", "termination_share_pct", "share of the output noise from the input terminations, code 3", "%", 1),
     ],
     "Large signal and supply": [
         ("compression", "op1db_dbm", "output 1 dB compression point, code 3", "dBm", 2),

@@ -97,14 +97,14 @@ tuned for the extracted core, so the schematic column reads 95 MHz high.
 | loop | OTA headroom (Vds - Vdsat), ota1 | 107 mV | 107 mV | 64 mV (slow_hot) | at least 50 mV |
 | loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 179 mV | 57 mV (slow_cold) | at least 50 mV |
 | startup | reference error 2 us after the supply ramp, en early and en late | 0.0077 % | 0.0076 % | 0.0087 % (slow_cold) | at most 1 % |
-| sparam | S11 and S22 at 2.44 GHz, code 3 | -17.1, -20.5 dB | @S11S22_TYP@ | @S11S22_WORST@ | printed |
+| sparam | S11 and S22 at 2.44 GHz, code 3 | -17.1, -20.5 dB | -16.5, -20.6 dB | -15.9, -13.6 dB (fast_cold) | printed |
 | noise | noise figure estimate at 2.44 GHz, code 3 | 8.69 dB | @NF_TYP@ | @NF_WORST@ | printed |
-| model | model gain against the transistors' S21, code 3 | 0.000 dB | @MERR_TYP@ | @MERR_WORST@ | at most 0.5 dB |
-| model | model output at the transistors' code-0 1 dB input, error | 1.10 dB | @C0_TYP@ | @C0_WORST@ | printed |
-| model | supply current within 1% of final after en | 5.65 us | @TON_TYP@ | @TON_WORST@ | printed |
-| model | supply current with en low | 11.1 uA | @OFF_TYP@ | @OFF_WORST@ | printed |
-| logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test | | @LB_FAIL@, @LB_RESET@ | no corners | 0 and 0 |
-| logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations | | @SETUP@ ns, @HOLD@ ns, @ROUTE@ | no corners | at least 0, at least 0, 0 |
+| model | model gain against the transistors' S21, code 3 | 0.000 dB | 0.000 dB | 0.000 dB (every corner) | at most 0.5 dB |
+| model | model output at the transistors' code-0 1 dB input, error | 1.10 dB | 0.43 dB | 1.25 dB (slow_cold) | printed |
+| model | supply current within 1% of final after en | 5.65 us | 5.71 us | 9.92 us (slow_cold) | printed |
+| model | supply current with en low | 11.1 uA | 11.1 uA | 14.5 uA (fast_cold) | printed |
+| logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test | | 0, 0 | no corners | 0 and 0 |
+| logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations | | 11.046 ns, 0.703 ns, 0 | no corners | at least 0, at least 0, 0 |
 
 On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
 the highest S12 is -92.9 dB at typical and -55.6 dB at slow_hot, against
