@@ -13,7 +13,7 @@ down.
 
 Unless a line says otherwise, every figure here comes from the
 ``signoff run signoff/gisvane.toml`` that ``make test`` made in ``.ci/run``
-on a clean clone (the sign-off run), with the core drawn, extracted and its
+on a clean clone of commit 00cf087 (the sign-off run), with the core drawn, extracted and its
 RF fingers joined, and the other blocks on their schematics. Figures marked
 *model* come from the real-number SystemVerilog model, and figures marked
 *schematic* from ``signoff sim signoff/gisvane.toml sparam noise model

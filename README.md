@@ -98,7 +98,7 @@ tuned for the extracted core, so the schematic column reads 95 MHz high.
 | loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 179 mV | 57 mV (slow_cold) | at least 50 mV |
 | startup | reference error 2 us after the supply ramp, en early and en late | 0.0077 % | 0.0076 % | 0.0087 % (slow_cold) | at most 1 % |
 | sparam | S11 and S22 at 2.44 GHz, code 3 | -17.1, -20.5 dB | -16.5, -20.6 dB | -15.9, -13.6 dB (fast_cold) | printed |
-| noise | noise figure estimate at 2.44 GHz, code 3 | 8.69 dB | @NF_TYP@ | @NF_WORST@ | printed |
+| noise | noise figure estimate at 2.44 GHz, code 3 | 8.69 dB | 8.79 dB | 9.40 dB (slow_hot) | printed |
 | model | model gain against the transistors' S21, code 3 | 0.000 dB | 0.000 dB | 0.000 dB (every corner) | at most 0.5 dB |
 | model | model output at the transistors' code-0 1 dB input, error | 1.10 dB | 0.43 dB | 1.25 dB (slow_cold) | printed |
 | model | supply current within 1% of final after en | 5.65 us | 5.71 us | 9.92 us (slow_cold) | printed |
