@@ -345,3 +345,22 @@ Noise under KLU
 ngspice 45 stops a .noise run under ``.options klu`` with "Noise simulation
 is not (yet) supported", so benches/noise.sp keeps the default sparse
 solver. The run then takes 15 s at typical on the extracted core.
+
+A bench that no row uses is not run
+-----------------------------------
+
+The first ``.ci/run`` with the noise bench in signoff/gisvane.toml printed
+"not run, as no row uses them: noise", so CI produced no noise figure. The
+bench's own check, the count of devices with negative or nan noise, is now
+the project row noise_devices (exactly 0), and the bench runs at every
+corner.
+
+Output 1 dB point of the fitted stage 2
+---------------------------------------
+
+The model bench's first stage-2 figure was the Rapp stage's 1 dB input
+amplitude taken as output power, 8.92 dBm at typical against 8.00 dBm from
+the transistors. That amplitude is the linear output at the 1 dB point, and
+the compressed output lies 1 dB below it, so the figure now subtracts 1 dB
+and the cascade formula takes the stage-1 point the same way. At typical
+they read 7.91 and 7.90 dBm.

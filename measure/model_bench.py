@@ -116,7 +116,7 @@ def fit(folder, vdd):
     size = np.abs(incident)
     stage1 = size * model_fit.rapp(size, values["a1"], values["p1"]) \
         * np.exp(1j * model_fit.rapp_phase(size, values["a1"], values["phimax1"]))
-    gain3 = model_fit.s21(model_fit.stage_chains(values)[0][3] @ model_fit.stage_chains(values)[1])
+    gain3 = model_fit.model_gain(values, 3)
     values["a2"], values["p2"], values["phimax2"] = model_fit.fit_rapp(
         np.abs(gain3 * stage1), output / (stage1 * incident / size))
     transistor["code3"] = (incident, output, pin)
@@ -133,25 +133,32 @@ def fit(folder, vdd):
     return values, transistor
 
 
-def probe(folder, parameters, points):
-    """Run the SystemVerilog model in Icarus on a list of (code, amplitude, vdd)."""
-    folder = folder.resolve()
-    points_file = folder / "points.txt"
-    points_file.write_text("".join(f"{code} {amplitude:.9e} {vdd:.9e}\n" for code, amplitude, vdd in points))
-    binary = folder / "probe.vvp"
-    sources = [ROOT / "model/probe_tb.sv", ROOT / "model/gisvane_model.sv", ROOT / "rtl/gain_ctrl.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *map(str, sources)],
-                           capture_output=True, text=True)
+def run_model(folder, testbench, parameters, *plusargs):
+    """Build a testbench of the model in Icarus, run it in folder and return what it printed."""
+    folder = Path(folder).resolve()
+    name = Path(testbench).stem
+    binary = folder / f"{name}.vvp"
+    sources = [ROOT / testbench, ROOT / "model/gisvane_model.sv", ROOT / "rtl/gain_ctrl.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary),
+                            *map(str, sources)], capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary, f"+model_params={Path(parameters).resolve()}", f"+points={points_file}"],
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={Path(parameters).resolve()}", *plusargs],
                             capture_output=True, text=True, cwd=folder)
-    (folder / "probe.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError(f"the model run failed, see {folder / 'probe.log'}")
+        raise MeasureError(f"the model run failed, see {folder / name}.log")
+    return result.stdout
+
+
+def probe(folder, parameters, points):
+    """The model's small-signal gains, its outputs at a list of (code, amplitude, vdd), and its turn-on."""
+    points_file = Path(folder).resolve() / "points.txt"
+    points_file.write_text("".join(f"{code} {amplitude:.9e} {vdd:.9e}\n" for code, amplitude, vdd in points))
+    printed = run_model(folder, "model/probe_tb.sv", parameters, f"+points={points_file}")
 
     gains, outputs, turn_on = {}, [], None
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         words = line.split()
         if words and words[0] == "gain" and len(words) == 4:
             gains[int(words[1])] = numbers(words[2:], "probe gain")
@@ -161,7 +168,7 @@ def probe(folder, parameters, points):
         elif words and words[0] == "turn_on" and len(words) == 2:
             turn_on = numbers(words[1:], "probe turn_on")[0]
     if sorted(gains) != list(model_fit.CODES) or len(outputs) != len(points) or turn_on is None:
-        raise MeasureError(f"the model run printed an incomplete result, see {folder / 'probe.log'}")
+        raise MeasureError(f"the model run printed an incomplete result, see {folder / 'probe_tb.log'}")
     return gains, np.array(outputs), turn_on
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from waveform import CARRIER, MeasureError, numbers
+from waveform import CARRIER, MeasureError, numbers, read_settings
 
 Z0 = 100.0
 CODES = range(4)
@@ -192,19 +192,7 @@ def read_parameters(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    names = set(parameter_names())
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("#"):
-            continue
-        if len(tokens) != 2 or tokens[0] not in names or tokens[0] in values:
-            raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
-        values[tokens[0]] = numbers(tokens[1:], f"{path}:{number}")[0]
-    missing = sorted(names - set(values))
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return read_settings(path, parameter_names())
 
 
 def stage_chains(values):

@@ -6,23 +6,7 @@ module probe_tb;
   localparam real SMALL = 1e-6;
   localparam realtime LIMIT = 10_000_000.0;
 
-  logic       en = 1'b0, gain1 = 1'b0, gain0 = 1'b0;
-  logic [3:0] grp_on, grp_off;
-  logic       bias_en;
-  real        vdd = 0.0, in_re = 0.0, in_im = 0.0;
-  real        out_re, out_im;
-  logic [1:0] code;
-  logic       active, settled;
-
-  gain_ctrl decoder (
-    .en(en), .gain1(gain1), .gain0(gain0),
-    .grp_on(grp_on), .grp_off(grp_off), .bias_en(bias_en)
-  );
-
-  gisvane_model model (
-    .bias_en(bias_en), .grp_on(grp_on), .vdd(vdd), .in_re(in_re), .in_im(in_im),
-    .out_re(out_re), .out_im(out_im), .code(code), .active(active), .settled(settled)
-  );
+  `include "harness.svh"
 
   task automatic apply(input int level, input real supply, input real amplitude);
     {gain1, gain0} = level[1:0];
@@ -45,6 +29,8 @@ module probe_tb;
     string path, line, text;
     int file, number, level;
     real amplitude, supply, rise, phase;
+
+    {en, gain1, gain0} = 3'b000;
 
     if (!$value$plusargs("points=%s", path)) $fatal(1, "probe: no points file, give +points=FILE");
     file = $fopen(path, "r");

@@ -10,23 +10,7 @@ module sideband_tb;
   localparam int SAMPLES = 64;
   localparam int TONES = 10;
 
-  logic       en = 1'b0, gain1 = 1'b1, gain0 = 1'b1;
-  logic [3:0] grp_on, grp_off;
-  logic       bias_en;
-  real        vdd = 0.0, in_re = 0.0, in_im = 0.0;
-  real        out_re, out_im;
-  logic [1:0] code;
-  logic       active, settled;
-
-  gain_ctrl decoder (
-    .en(en), .gain1(gain1), .gain0(gain0),
-    .grp_on(grp_on), .grp_off(grp_off), .bias_en(bias_en)
-  );
-
-  gisvane_model model (
-    .bias_en(bias_en), .grp_on(grp_on), .vdd(vdd), .in_re(in_re), .in_im(in_im),
-    .out_re(out_re), .out_im(out_im), .code(code), .active(active), .settled(settled)
-  );
+  `include "harness.svh"
 
   // 100 kHz to 100 MHz in steps of 1, 2, 5
   function automatic real frequency(input int index);
@@ -45,6 +29,7 @@ module sideband_tb;
     real carrier_re, carrier_im, lower_re, lower_im, upper_re, upper_im;
     real step, angle, carrier;
 
+    {en, gain1, gain0} = 3'b011;
     wait (model.loaded);
     vdd = model.vdd0;
     en = 1'b1;

@@ -45,13 +45,13 @@ run() {
 }
 
 # Icarus
-run "$work/icarus_build.log" iverilog -g2012 -o "$work/logic_icarus" tests/cases/logic_tb.sv "${sources[@]}"
+run "$work/icarus_build.log" iverilog -g2012 -I model -o "$work/logic_icarus" tests/cases/logic_tb.sv "${sources[@]}"
 run "$work/icarus.log" vvp -n "$work/logic_icarus" "${plusargs[@]}"
 failures_icarus=$(count "$work/icarus.log" "checks [0-9]+ failed")
 
 # Verilator
 run "$work/verilator_build.log" verilator --binary --timing --no-sched-zero-delay -j 2 \
-  --timescale 1ns/1ps -Mdir "$work/verilator" --top-module logic_tb -o logic_tb \
+  --timescale 1ns/1ps -Imodel -Mdir "$work/verilator" --top-module logic_tb -o logic_tb \
   tests/cases/logic_tb.sv "${sources[@]}"
 grep -q -e " -c -o " "$work/verilator_build.log" || fail "no compiler lines in the Verilator build log"
 if grep -q -e "-march=native" "$work/verilator_build.log"; then
@@ -61,7 +61,7 @@ run "$work/verilator.log" "$work/verilator/logic_tb" "${plusargs[@]}"
 failures_verilator=$(count "$work/verilator.log" "checks [0-9]+ failed")
 
 # reset test, Icarus
-run "$work/reset_build.log" iverilog -g2012 -o "$work/reset_icarus" tests/cases/reset_tb.sv "${sources[@]}"
+run "$work/reset_build.log" iverilog -g2012 -I model -o "$work/reset_icarus" tests/cases/reset_tb.sv "${sources[@]}"
 run "$work/reset.log" vvp -n "$work/reset_icarus" "+model_params=$params"
 reset_unknowns=$(count "$work/reset.log" "unknowns")
 

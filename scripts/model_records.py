@@ -5,7 +5,6 @@ Usage: model_records.py PARAMS MODEL_LOG SUPPLY_TONE_LOG OUTPUT_FOLDER
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -55,18 +54,8 @@ def am_curves(folder, parameters, vdd):
 
 
 def sidebands(folder, parameters):
-    binary = folder / "sideband.vvp"
-    sources = [ROOT / "model/sideband_tb.sv", ROOT / "model/gisvane_model.sv", ROOT / "rtl/gain_ctrl.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={Path(parameters).resolve()}"],
-                            capture_output=True, text=True)
-    (folder / "sideband.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"the sideband run failed, see {folder / 'sideband.log'}")
-    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("sideband ")]
+    printed = model_bench.run_model(folder, "model/sideband_tb.sv", parameters)
+    rows = [line.split()[1:] for line in printed.splitlines() if line.startswith("sideband ")]
     if len(rows) != 10:
         raise MeasureError(f"expected 10 tone frequencies, found {len(rows)}")
     return np.array([[float(value) for value in row] for row in rows])

@@ -140,7 +140,7 @@ class Probe:
 def probe(tmp_path_factory):
     folder = tmp_path_factory.mktemp("probe")
     binary = folder / "probe"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *SOURCES],
+    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), *SOURCES],
                    cwd=ROOT, check=True, capture_output=True, timeout=60)
 
     def run(params, points=(), name="case"):

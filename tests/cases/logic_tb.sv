@@ -8,13 +8,7 @@ module logic_tb;
   localparam real DB_TOLERANCE = 0.01;
   localparam real DEG_TOLERANCE = 0.1;
 
-  logic       en = 1'b0, gain1 = 1'b0, gain0 = 1'b0;
-  logic [3:0] grp_on, grp_off;
-  logic       bias_en;
-  real        vdd = 0.0, in_re = 0.0, in_im = 0.0;
-  real        out_re, out_im;
-  logic [1:0] code;
-  logic       active, settled;
+  `include "harness.svh"
 
   real expected_db [4], expected_deg [4];
   int  checks = 0;
@@ -22,16 +16,6 @@ module logic_tb;
 
   realtime first_output = -1.0;
   realtime first_settled = -1.0;
-
-  gain_ctrl decoder (
-    .en(en), .gain1(gain1), .gain0(gain0),
-    .grp_on(grp_on), .grp_off(grp_off), .bias_en(bias_en)
-  );
-
-  gisvane_model model (
-    .bias_en(bias_en), .grp_on(grp_on), .vdd(vdd), .in_re(in_re), .in_im(in_im),
-    .out_re(out_re), .out_im(out_im), .code(code), .active(active), .settled(settled)
-  );
 
   // turn-on watch
   always @(out_re, out_im)
@@ -131,6 +115,8 @@ module logic_tb;
   initial begin : run
     string path;
     realtime rise, delay, tau, settle;
+
+    {en, gain1, gain0} = 3'b000;
 
     if (!$value$plusargs("expected=%s", path)) $fatal(1, "logic_tb: no expected gains, give +expected=FILE");
     read_expected(path);

@@ -3,13 +3,7 @@
 
 module reset_tb;
 
-  logic       en = 1'b0, gain1 = 1'bx, gain0 = 1'bx;
-  logic [3:0] grp_on, grp_off;
-  logic       bias_en;
-  real        vdd = 0.0, in_re = 0.0, in_im = 0.0;
-  real        out_re, out_im;
-  logic [1:0] code;
-  logic       active, settled;
+  `include "harness.svh"
 
   // a second model with its groups left unknown and bias_en low
   logic [3:0] loose_groups = 4'bxxxx;
@@ -19,16 +13,6 @@ module reset_tb;
 
   logic levels [2] = '{1'bx, 1'bz};
   int unknowns = 0;
-
-  gain_ctrl decoder (
-    .en(en), .gain1(gain1), .gain0(gain0),
-    .grp_on(grp_on), .grp_off(grp_off), .bias_en(bias_en)
-  );
-
-  gisvane_model model (
-    .bias_en(bias_en), .grp_on(grp_on), .vdd(vdd), .in_re(in_re), .in_im(in_im),
-    .out_re(out_re), .out_im(out_im), .code(code), .active(active), .settled(settled)
-  );
 
   gisvane_model loose (
     .bias_en(1'b0), .grp_on(loose_groups), .vdd(vdd), .in_re(in_re), .in_im(in_im),
@@ -64,6 +48,7 @@ module reset_tb;
   endtask
 
   initial begin : run
+    en = 1'b0;
     #1;
     count("at power-up, gain pins x");
 

@@ -66,7 +66,7 @@ The schematic column comes from
 (and, for the S11, S22, noise and model rows, `signoff sim signoff/gisvane.toml sparam noise model --corner typ --samples 0 --schematic`)
 (core on its schematic netlist, with the wiring resistance). The extracted
 columns come from the `signoff run signoff/gisvane.toml` that `make test`
-made in `.ci/run` on a clean clone, over the four corners (typ, slow_hot,
+made in `.ci/run` on a clean clone of commit 00cf087, over the four corners (typ, slow_hot,
 slow_cold, fast_cold), with the core drawn, extracted and its fingers
 joined, and every other block on its schematic; signoff labels these rows
 "on the schematic" because the other blocks have no layout. The tanks are
@@ -103,8 +103,8 @@ tuned for the extracted core, so the schematic column reads 95 MHz high.
 | model | model output at the transistors' code-0 1 dB input, error | 1.10 dB | 0.43 dB | 1.25 dB (slow_cold) | printed |
 | model | supply current within 1% of final after en | 5.65 us | 5.71 us | 9.92 us (slow_cold) | printed |
 | model | supply current with en low | 11.1 uA | 11.1 uA | 14.5 uA (fast_cold) | printed |
-| logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test | | 0, 0 | no corners | 0 and 0 |
-| logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations | | 11.046 ns, 0.703 ns, 0 | no corners | at least 0, at least 0, 0 |
+| logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test (decoder RTL and the model fitted at typ, no transistors) | | 0, 0 | no corners | 0 and 0 |
+| logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations (routed decoder, kit cells) | | 11.046 ns, 0.703 ns, 0 | no corners | at least 0, at least 0, 0 |
 
 On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
 the highest S12 is -92.9 dB at typical and -55.6 dB at slow_hot, against
@@ -162,7 +162,7 @@ make plots          # the datasheet's curves, from the runs of records and touch
 | benches | the ngspice decks named in the table, and the model bench's own decks |
 | measure | post scripts that turn bench output into figures |
 | rtl, scripts | the gain decoder and its synthesis to kit cells, the logic bench and the long records of the model |
-| model | the real-number SystemVerilog model, its probe and sideband testbenches, and its typical fit (model/params_typ.txt, written by `make model_params`) |
+| model | the real-number SystemVerilog model, its probe and sideband testbenches, the harness that they and the logic benches share, and its typical fit (model/params_typ.txt, written by `make model_params`) |
 | flow | the decoder through the stock OpenROAD flow, its constraints and its timing script |
 | tests | pytest cases for the post scripts, the fit and the model, the logic benches in tests/cases, and the planted faults in tests/faults |
 | signoff | the configurations (gisvane.toml, core.toml), the copies of the locked limits and the pending list; benches/design.toml adds the design runs outside CI |
