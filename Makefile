@@ -43,7 +43,8 @@ layout:
 # Magic's netlist of the core, with its RF fingers joined into the schematic's devices
 extract: layout
 	signoff extract signoff/core.toml core
-	python3 layout/rf_devices.py build/extracted/core.spice build/extracted/core_rf.spice
+	python3 layout/rf_devices.py build/extracted/core.spice build/extracted/core_rf.spice \
+		build/gds/core_inner_wiring.txt
 
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
@@ -58,20 +59,27 @@ signoff:
 # specification's ranges, each in its own folder under build/
 .PHONY: supply_split crossings
 CROSSINGS := fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
+COUPLING := typ_k05,typ_k07,slow_hot_k05,slow_hot_k07,slow_cold_k05,slow_cold_k07,fast_cold_k05,fast_cold_k07
 
 supply_split: venv extract
 	signoff sim benches/design.toml supply_split --corner slow_cold --samples 0 --out build/supply_split
 
+# signoff sim judges the typical-only rows at these corners too and exits 1, so
+# the second run goes whatever the first returns, and the recipe fails if either did
 crossings: venv extract
+	status=0; \
 	signoff sim benches/design.toml sparam compression supply_tone startup loop chain \
-		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings || status=1; \
+	signoff sim benches/design.toml sparam compression supply_tone \
+		--corner $(COUPLING) --samples 0 -j 3 --out build/crossings_k || status=1; \
+	exit $$status
 
 # the chip model at typical: its parameters for the logic bench, then the
 # records too long for CI (AM-AM and AM-PM at every code, sidebands against
-# tone frequency), each checked at one transistor point
+# tone frequency), checked at transistor points (the supply tone at 1, 10 and 50 MHz)
 .PHONY: model_params records touchstone plots
 MODEL_RUN := build/model_typ/spec/model/typ
-TONE_RUN := build/records/supply_tone/spec/supply_tone/typ
+TONE_RUNS := build/records/supply_tone/spec
 
 model_params: venv extract
 	signoff sim $(SIGNOFF) model --corner typ --samples 0 --out build/model_typ
@@ -79,9 +87,11 @@ model_params: venv extract
 	cp $(MODEL_RUN)/model.expected model/expected_typ.txt
 
 records: model_params
-	signoff sim $(SIGNOFF) supply_tone --corner typ --samples 0 --out build/records/supply_tone
+	signoff sim benches/design.toml supply_tone supply_tone_1mhz supply_tone_50mhz \
+		--corner typ --samples 0 -j 2 --out build/records/supply_tone
 	python3 scripts/model_records.py model/params_typ.txt $(MODEL_RUN)/command.log \
-		$(TONE_RUN)/post.log build/records
+		$(TONE_RUNS)/supply_tone_1mhz/typ/command.log $(TONE_RUNS)/supply_tone/typ/post.log \
+		$(TONE_RUNS)/supply_tone_50mhz/typ/command.log build/records
 
 # S-parameters of every gain code at the four corners, as Touchstone files in build/touchstone
 touchstone: venv extract

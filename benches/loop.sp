@@ -18,10 +18,12 @@ Cpa out_p out_n 200f
 * through a break source from its replica drain.
 .include $ROOT/circuits/gisvane.spice
 .include $ROOT/circuits/core_wiring.spice
-Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vdd vdd 0 gisvane_signal
-Xb bias_en rep1 rep2 inp1 inp2 vb1 vb2 vdd 0 gisvane_bias
+Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd1 sense3 feed_tail vdd vdd vdd 0
++ gisvane_signal
+Xb bias_en rep1 rep2 inp1 inp2 vb1 vb2 feed_tail vdd 0 gisvane_bias
 Vbreak1 inp1 rep1 dc 0 ac 1
 Vbreak2 inp2 rep2 dc 0 ac 0
+Vbreak3 sense3 vdd1 dc 0 ac 0
 
 .control
 * Without the transient fallback a failed operating point aborts the run
@@ -43,6 +45,12 @@ let ota2_input = abs(@n.xb.xota2.xmin_b.nsg13_hv_nmos[vds]) - abs(@n.xb.xota2.xm
 let ota2_load = abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vds]) - abs(@n.xb.xota2.xmload_b.nsg13_lv_pmos[vdss])
 let ota2_tail = abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vds]) - abs(@n.xb.xota2.xmtail_b.nsg13_lv_nmos[vdss])
 let headroom2_mv = 1000 * min(min(ota2_input, ota2_load), ota2_tail)
+let feed_pass = abs(@n.xsig.xfeed1.xmpass.nsg13_lv_pmos[vds]) - abs(@n.xsig.xfeed1.xmpass.nsg13_lv_pmos[vdss])
+let feed_pair = abs(@n.xsig.xfeed1.xmref.nsg13_lv_nmos[vds]) - abs(@n.xsig.xfeed1.xmref.nsg13_lv_nmos[vdss])
+let feed_headroom_mv = 1000 * min(feed_pass, feed_pair)
+let vdd1_ratio = v(vdd1) / v(vdd)
+echo "feed_headroom_mv = $&feed_headroom_mv"
+echo "vdd1_ratio = $&vdd1_ratio"
 set headroom1 = $&headroom1_mv
 set headroom2 = $&headroom2_mv
 set vb1 = $&vb1_v
@@ -74,8 +82,42 @@ let dc2_db = gain2_db[0]
 echo "loop2_dc_gain_db = $&dc2_db"
 set pm2 = $&pm2_deg
 
+* stage-1 feed loop
+alter vbreak2 acmag = 0
+alter vbreak3 acmag = 1
+ac dec 40 1 1g
+let loop3 = -v(vdd1) / v(sense3)
+let gain3_db = db(loop3)
+let phase3_deg = 180 / pi * cph(loop3)
+meas ac ugf3 when gain3_db=0 fall=1
+meas ac phase3 find phase3_deg when gain3_db=0 fall=1
+meas ac gain3_10meg find gain3_db at=10e6
+let pm3_deg = 180 + phase3
+let dc3_db = gain3_db[0]
+echo "loop3_dc_gain_db = $&dc3_db"
+echo "loop3_ugf_hz = $&ugf3"
+set pm3 = $&pm3_deg
+
+* feed loop with stage 1 drawing nothing, as before vb1 is up: loop 1's
+* sense is offset so that its OTA pulls vb1 down
+alter vbreak3 acmag = 0
+alter vbreak1 dc = -0.3
+op
+let light_load_ma = 1000 * @n.xsig.xfeed1.xmpass.nsg13_lv_pmos[ids]
+echo "feed_light_load_ma = $&light_load_ma"
+alter vbreak3 acmag = 1
+ac dec 40 1 1g
+let loop4 = -v(vdd1) / v(sense3)
+let gain4_db = db(loop4)
+let phase4_deg = 180 / pi * cph(loop4)
+meas ac ugf4 when gain4_db=0 fall=1
+meas ac phase4 find phase4_deg when gain4_db=0 fall=1
+let pm4_deg = 180 + phase4
+echo "pm3_light_deg = $&pm4_deg"
+
 echo "pm1_deg = $pm1"
 echo "pm2_deg = $pm2"
+echo "pm3_deg = $pm3"
 echo "headroom1_mv = $headroom1"
 echo "headroom2_mv = $headroom2"
 echo "vb1_v = $vb1"

@@ -3,7 +3,12 @@ Gisvane model fit: both blocks' two-ports and the chain's S21 at 2.44 GHz for ev
 * measure/model_bench.py writes includes.spice (models, cells, the top and its
 * copy split at the stage-2 gates) and runs this deck in its own folder
 .include includes.spice
-.options klu
+
+* 1 TOhm from every node to ground, without which the operating point after
+* an alter of vdd can fail gmin and source stepping and fall back to a transient
+.options klu rshunt=1e12
+.csparam supply_low = {supply_low}
+.csparam supply_high = {supply_high}
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -28,6 +33,8 @@ X2 sin_p sin_n sout_p sout_n en gain1 gain0 vdd 0 sg2_p sg2_n sg2c_p sg2c_n gisv
 .control
 set wr_singlescale
 set wr_vecnames
+set vlow = "$&supply_low"
+set vhigh = "$&supply_high"
 op
 let vnominal = v(vdd)
 set vnominal = $&vnominal
@@ -75,6 +82,26 @@ foreach side -1 1
     set vddfile = vdd_high.txt
   end
   set vset = "$&vnew"
+  alter vdd dc = $vset
+  alter ven dc = $vset
+  alter vg1 dc = $vset
+  alter vg0 dc = $vset
+  sp lin 3 2.42g 2.46g
+  wrdata $chainfile S_1_1 S_1_2 S_2_1 S_2_2
+  echo "$vset" > $vddfile
+end
+
+* code 3 at both ends of the supply range, which the fit does not use
+foreach side -1 1
+  if $side < 0
+    set vset = $vlow
+    set chainfile = chain_range_low.txt
+    set vddfile = vdd_range_low.txt
+  else
+    set vset = $vhigh
+    set chainfile = chain_range_high.txt
+    set vddfile = vdd_range_high.txt
+  end
   alter vdd dc = $vset
   alter ven dc = $vset
   alter vg1 dc = $vset

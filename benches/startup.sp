@@ -20,7 +20,10 @@ Rsrc_b en_src en_b 1k
 
 * case A: en tied to vdd, case B: en raised 2 us after the ramp
 Xa vdd vdd startup_case
-Xb vdd en_b startup_case
+Xb vdd_b en_b startup_case
+
+* case B's supply current, for the off current while en is still low
+Vsense_b vdd vdd_b 0
 
 * started state of both beta multipliers
 .nodeset v(xa.x1.xbias.xref.ngate)=0.4 v(xa.x1.xbias.xref.pgate)=0.75
@@ -44,7 +47,7 @@ set ref1_final = $&ref1_final
 set vb1_final = $&vb1_final
 set vb2_final = $&vb2_final
 
-save vdd en_b xa.x1.vb1 xa.x1.vb2 xb.x1.vb1 xb.x1.vb2 @n.xa.x1.xbias.xref.xmtail1.nsg13_lv_nmos[ids] @n.xb.x1.xbias.xref.xmtail1.nsg13_lv_nmos[ids] @n.xa.x1.xbias.xref.xmiref1.nsg13_lv_pmos[ids] @n.xb.x1.xbias.xref.xmiref1.nsg13_lv_pmos[ids]
+save vdd en_b vsense_b#branch xa.x1.vb1 xa.x1.vb2 xb.x1.vb1 xb.x1.vb2 @n.xa.x1.xbias.xref.xmtail1.nsg13_lv_nmos[ids] @n.xb.x1.xbias.xref.xmtail1.nsg13_lv_nmos[ids] @n.xa.x1.xbias.xref.xmiref1.nsg13_lv_pmos[ids] @n.xb.x1.xbias.xref.xmiref1.nsg13_lv_pmos[ids]
 tran 10n 30u 0 50n uic
 
 * reference error 2 us after start, measured at the ramp end (A) and the enable edge (B)
@@ -68,6 +71,11 @@ meas tran exit1_a when dev1_a=band1 cross=last
 meas tran exit1_b when dev1_b=band1 cross=last
 meas tran exit2_a when dev2_a=band2 cross=last
 meas tran exit2_b when dev2_b=band2 cross=last
+
+* off current: case B from 11 to 11.9 us, en low and the supply up for 1 us
+meas tran off_supply avg vsense_b#branch from=11u to=11.9u
+let off_current_ua = 1e6 * off_supply
+echo "off_current_ua = $&off_current_ua"
 
 echo "ref_error_pct = $&error_a"
 echo "ref_error_pct = $&error_b"

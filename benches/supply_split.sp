@@ -26,8 +26,9 @@ Cpa out_p out_n 200f
 * the two halves of the top, each supply path on its own pin
 .include $ROOT/circuits/gisvane.spice
 .include $ROOT/circuits/core_wiring.spice
-Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd vdd_s1 vdd_s2 0 gisvane_signal
-Xb bias_en rep1 rep2 rep1 rep2 vb1 vb2 vdd_b 0 gisvane_bias
+Xsig in_p in_n out_p out_n en gain1 gain0 bias_en vb1 vb2 rep1 rep2 vdd1 vdd1 feed_tail vdd vdd_s1 vdd_s2 0
++ gisvane_signal
+Xb bias_en rep1 rep2 rep1 rep2 vb1 vb2 feed_tail vdd_b 0 gisvane_bias
 
 .control
 set wr_singlescale

@@ -3,8 +3,12 @@ Gisvane supply tone: 10 mV at 10 MHz on vdd at 0 dBm output, maximum gain code
 .options reltol=1e-4 klu
 
 * vdd carries the tone from 10 ns, starting at zero phase, when tone_on is 1
-.param tone_on=0
-Vdd vdd 0 dc {vdd} sin({vdd} {0.01 * tone_on} 10meg 10n)
+* Design runs set tone_freq and tone_window, a window of whole periods of
+* both the tone and the carrier. The sign-off run keeps 10 MHz and 300 ns.
+.param tone_on=0 tone_freq=10meg tone_window=300n
+.csparam tone_freq={tone_freq}
+.csparam tone_window={tone_window}
+Vdd vdd 0 dc {vdd} sin({vdd} {0.01 * tone_on} {tone_freq} 10n)
 Ven en 0 {vdd}
 Vg1 gain1 0 {vdd}
 Vg0 gain0 0 {vdd}
@@ -32,6 +36,7 @@ save out_p out_n
 set emf = 50.2m
 let period = 1 / 2.44e9
 let max_step = period / 30
+let tone_stop = 10e-9 + tone_window
 
 * two levelling runs of 12 ns, each scoring the last 16 whole carrier cycles
 * and scaling the drive by the miss from 0 dBm
@@ -54,12 +59,13 @@ foreach pass 1 2
 end
 
 * tone run: 10 ns to settle, which the levelling runs show is enough, then
-* 300 ns, which hold 732 carrier cycles and three tone periods
+* the window, whose 300 ns at 10 MHz hold 732 carrier cycles and three tone periods
 alterparam tone_on = 1
 reset
-tran $&max_step 310n 0 $&max_step
+tran $&max_step $&tone_stop 0 $&max_step
 wrdata supply_tone.txt v(out_p) v(out_n)
-echo "10e-9 310e-9" > window.txt
+echo "10e-9 $&tone_stop" > window.txt
+echo "$&tone_freq" > tone.txt
 echo "input_emf_v = $emf"
 .endc
 .end

@@ -1,6 +1,6 @@
 * Gisvane bias reference: constant-gm beta multiplier with start-up and power-down
 
-.subckt bias_ref vdd vss en iref1 iref2 itail1 itail2
+.subckt bias_ref vdd vss en iref1 iref2 itail1 itail2 itail3
 
 * enable inverter
 XMinv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -23,9 +23,10 @@ XMcopy_p pcopy pcopy vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 XMiref1 iref1 pcopy vdd vdd sg13_lv_pmos w=156u l=1u ng=26
 XMiref2 iref2 pcopy vdd vdd sg13_lv_pmos w=132u l=1u ng=22
 
-* OTA tail sinks, 1:1 with the diode
+* OTA and feed tail sinks, 1:1 with the diode
 XMtail1 itail1 ngate vss vss sg13_lv_nmos w=4u l=2u
 XMtail2 itail2 ngate vss vss sg13_lv_nmos w=4u l=2u
+XMtail3 itail3 ngate vss vss sg13_lv_nmos w=4u l=2u
 
 * start-up
 * The sense pull-down must stay well below the 5 uA mirror at every corner,

@@ -12,7 +12,7 @@ XMinv_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The drop across Rpc sets the fold sources' Vds near 0.15 V, and splits the
 * 0.37 V left there between the fold sources and the cascodes.
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=256u l=1u ng=64
-XRpc pbias itail vdd rhigh w=0.5u l=5.5u
+XRpc pbias itail vdd rhigh w=0.5u l=5u
 XMpn ncasc pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 XRnc ncasc nbias vss rhigh w=0.5u l=30u
 XMnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u

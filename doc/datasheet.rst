@@ -222,6 +222,78 @@ is -4.7 dBm at typical and -5.8 dBm at the worst corner
 (fast_cold). Up to the output
 1 dB point every drain stays inside its limit at every corner.
 
+Supply rejection
+----------------
+
+A supply tone reaches the carrier through the two drain feeds. The stage-1
+centre tap (vdd1) is fed by a PMOS current source whose loop holds it at
+about 0.73 vdd and has no gain left at 10 MHz, with about 520 pF on vdd1,
+and vb2 carries 240 pF against the output tap's ripple, which Cgd and Cn2
+couple onto the stage-2 gates in common mode. The split bench puts the
+10 mV, 10 MHz tone on one supply pin at a time (``make supply_split``,
+slow_cold, extracted core, one tone period at 0 dBm out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - With Rfeed1 (dBc)
+     - Now (dBc)
+     - Budget for -50 dBc (dBc)
+   * - stage-1 feed
+     - -51.4
+     - -63.2
+     - -62 or lower
+   * - output centre tap
+     - -48.9
+     - -51.9
+     - -55 or lower
+   * - rest of vdd (logic, decoupling)
+     - -82.6
+     - -83.7
+     - -66 or lower, with the bias
+   * - bias blocks
+     - -80.3
+     - -83.3
+     - -66 or lower, with the rest
+
+The first column is the same bench on commit fb5facd, before the feed and
+the stage-1 source wiring. Both drain paths are amplitude modulation in the
+same phase, so they add. The output tap's share is now mostly what the
+drain voltage does to stage 2 at a fixed current (design notes).
+
+The gain's sensitivity to vdd at 10 MHz, from the supply_tone bench of the
+sign-off run, and the larger sideband:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity (dB/V)
+     - Sideband (dBc)
+@@SENS@@
+
+The sensitivity depends on the tone frequency, since the feed's loop and
+the bias loops follow a slow supply. From ``make records`` at typical the
+transistors read -49.8 dBc at 1 MHz, -52.0 dBc at 10 MHz and -52.2 dBc at
+50 MHz, and the model -49.7, -51.6 and -53.3 dBc. The added capacitance is
+0.04 mm2 of thin-oxide gate on vdd1, 0.016 mm2 on vb2 and 0.007 mm2 of MIM
+at the feed's set point. With en low the off pass device isolates vdd1 and
+vb2 sits at vss, so the gates' tunnelling current does not reach the off
+current.
+
+Coupling range
+--------------
+
+The transformers' k may lie anywhere from 0.5 to 0.7. ``make crossings``
+runs the sparam, compression and supply-tone benches with both
+transformers at each end, at every sign-off corner (extracted core). Every
+gain, compression, stability and sideband limit holds at both ends. The
+peak offset is held within 40 MHz at typical and k = 0.6 only, and moves
+by about 70 MHz either way with k.
+
+.. include:: k_table.rst
+
 Supply current
 --------------
 

@@ -364,3 +364,116 @@ the transistors. That amplitude is the linear output at the 1 dB point, and
 the compressed output lies 1 dB below it, so the figure now subtracts 1 dB
 and the cascade formula takes the stage-1 point the same way. At typical
 they read 7.91 and 7.90 dBm.
+
+Stage-1 source wiring and gate branch
+-------------------------------------
+
+layout/core.py had worked out 2.46 Ohm from the stage-1 sources to the vss
+port and 0.42 Ohm a side for the difference current of the stage-1 halves,
+but circuits/core_wiring.spice placed only one vss resistor, with the
+stage-2 value (0.20 Ohm), and the branch from each coupling capacitor to its
+device's gate was not counted at all. The core has one vss net by
+construction, since the guard rings of both stages tap the substrate, so a
+port-level resistor cannot separate the two returns. The joined extraction
+now carries them. layout/core.py writes the inner values to
+build/gds/core_inner_wiring.txt (0.422 Ohm a side, 2.04 Ohm common, so that
+the stage-1 sources see 2.46 Ohm in all, and 17.2 Ohm of gate branch, most of
+it the one Via1 cut on each gate ring and the via stack above it), and
+layout/rf_devices.py moves the source and bulk of every stage-1 device onto
+a node of its side, joins the sides through the difference resistors and
+the common resistor to vss, puts the replica on the common node (it sits on
+the same source bus) and places the gate branch in front of every stage-1
+gate. Magic's netlist and the drawing are unchanged. The sparam bench at
+typical (``signoff sim signoff/gisvane.toml sparam --corner typ --samples 0``,
+extracted core) read 17.40 dB of gain against 17.63 dB, steps of 5.75, 5.83
+and 5.98 dB against 5.82, 5.90 and 6.02 dB, and the code-3 peak at -7.1 MHz
+against -4.5 MHz, so no capacitor was retuned. A run with the gate branch
+set to 1 mOhm put the 0.23 dB of gain almost wholly on the 0.42 Ohm of
+source degeneration, while the gate branch moved the peak 3.6 MHz lower.
+
+The common drop lifts vb1 by about 30 mV at the high-current corners, since
+the replica sees it too. That took the ota1 headroom at slow_hot from 64 to
+41 mV in the loop bench (``signoff sim signoff/gisvane.toml loop --corner
+slow_hot --samples 0``), on the PMOS cascodes. Rpc from 5.5 to 5 um moved
+0.02 V of the drop from the fold sources to the cascodes and gave 57 mV
+there. At the crossing ss, 85 C, 1.08 V with fast passives the two PMOS
+share only about 0.33 V and read 50 and 40 mV, so the ota1_headroom row is
+missed there (see Crossings after the supply feed).
+
+Runs over several corners with signoff sim
+------------------------------------------
+
+``signoff sim`` over several corners judges a row that the configuration
+holds at typical only (tank_centring, the gain steps, supply_power) at the
+other corners too, and exits 1 when one misses there, although
+``signoff run`` does not. scripts/touchstone.sh therefore runs the sparam
+deck as a bench of its own with no rows on it, so that its exit status
+reports only a failed run. ``make crossings`` runs both of its sweeps
+whatever the first returns and fails if either did, so its status always
+reads failed and its logs are what count.
+
+A PMOS feed for the stage-1 drains
+----------------------------------
+
+With Rfeed1 the split bench at slow_cold (``make supply_split``, extracted
+core, with the stage-1 source wiring in) read -51.4 dBc from the stage-1
+feed and -48.9 dBc from the output tap, in phase, and the supply_tone bench
+-43.9 dBc. Rfeed1 is 25 Ohm against a vdd1 node whose impedance at 10 MHz is
+hundreds of Ohm (20 pF and the stage-1 devices' output conductance), so
+nearly the whole tone reached the stage-1 drains. The feed is now
+circuits/feed1.spice: a 12000 um by 1 um PMOS in saturation within the
+0.3 V that Rfeed1 used to drop, an NMOS error pair that holds vdd1 at about
+0.73 vdd, and a 100 kOhm load from the pass gate to vdd, so that the gate's
+own capacitance ties it to vdd at 10 MHz and the loop crosses over below
+1 MHz. Three attempts were scored by ``signoff sim signoff/gisvane.toml
+supply_tone --corner slow_cold --samples 0`` and the split bench at
+slow_cold, on the extracted core:
+
+1. The PMOS feed alone, with a resistor tail on the error pair: -45.3 dBc,
+   8.65 dB/V, stage-1 feed -55.1 dBc, output tap -48.9 dBc. Only 3.7 dB on
+   the feed path, because the pass device's Cgd (about 5% of its gate
+   capacitance) drags the gate after vdd1, so at 10 MHz the feed looks like
+   about 100 Ohm and not like its 740 Ohm of ro, and its drain junction adds
+   about 10 pF from vdd to vdd1.
+2. As 1, with the error pair's tail sunk by the reference and about 500 pF
+   of thin-oxide gate on vdd1 (XCmos1, 0.04 mm2): -48.2 dBc, 6.33 dB/V,
+   stage-1 feed -64.2 dBc, output tap -49.0 dBc. The feed path now meets its
+   share of -62 dBc, and the output tap is what is left.
+3. As 2, with about 200 pF of thin-oxide gate on vb2 beside its 40 pF of MIM
+   (XCmos2, 0.016 mm2) and Rgate2 shortened to 0.5 um: -51.1 dBc,
+   4.14 dB/V, stage-1 feed -63.3 dBc, output tap -51.8 dBc. Kept.
+
+An AC probe of the output tap at slow_cold (schematic) before attempt 3
+showed why vb2 is the lever there: at 10 MHz the stage-2 gates carried
+4.3% of the tap's ripple in common mode, through Cgd and Cn2 onto the 40 pF
+of vb2, and that moved each slice's current by gm times 4.3% against gds
+for the drain itself, two thirds of the current change. The sideband fell
+by 2.8 dB where the current change fell by 6.9 dB, so the rest of the tap's
+share lies in what the drain voltage does to stage 2 at a fixed current,
+which only a longer stage-2 device would reduce.
+
+The MOS capacitors cost nothing in the off current, because the pass device
+is off with en low and isolates vdd1 from vdd, and vb2 sits at vss then. The
+same 500 pF behind Rfeed1 took the off current to 28.9 uA at typical in the
+start-up bench, which is the failure the plan's review had predicted for an
+RC feed.
+
+Failures met on the way:
+
+- The first MOS capacitor was instantiated with its drain, not its gate, on
+  vdd1 (the kit's MOS subcircuits take d g s b). The split bench then read
+  -55.3 dBc on the feed path, the same as without it, and a probe of the
+  device gave 0.27 fF/um2 where a gate gives 12.8 fF/um2.
+- With a resistor tail and the error pair's inputs at vdd1 and 0.75 vdd,
+  the pair's set-point device sat 56 mV into triode at slow_hot (loop bench),
+  because its output, the pass gate, sits only about 0.2 V below its inputs
+  there. Both inputs are now divided down (vdd1 by 0.8, the set point is
+  0.58 vdd) and the tail is a fourth sink of the reference (bias_ref
+  itail3), which keeps 90 mV of Vds over Vdsat at slow_hot.
+- With stage 1 drawing nothing, as while vb1 is still rising, the feed loop
+  had 30 to 43 degrees of phase margin at the four corners, and at typical
+  the pass device still passed about 10 uA with vdd1 0.09 V above its set
+  point, more than the load took.
+  A bleed of about 0.9 mA to vss, switched by en, now keeps the pass device
+  in regulation, and the margin there is 52 to 54 degrees (project row
+  feed_light_phase_margin).

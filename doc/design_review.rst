@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and hand calculation,
 and a second reading of the plan against the specification followed. The
 first transistor cut was then read as netlists and waveforms (DR13 to
 DR16), and the change that repaired it, which adds a supply feed, was read
-against the specification and the plan alone (DR17 to DR20). The
+against the specification and the plan alone (DR17 to DR20). The drawn
+and extracted core was read against its netlists (DR21 to DR23), and the
+PMOS drain feed for stage 1 was read against the specification and the plan
+alone (DR29 to DR34). DR27 is the plan's own finding on the supply lever. The
 table keeps each fault that held, its severity, the fix carried into the
 design and the test or run that covers it. Severity is high where a row of
 the specification would fail at some corner and medium where a figure would
@@ -194,6 +197,106 @@ read wrong.
      - None. With a 0.26 V drop the two differ by less than 0.05 V at every
        corner.
      - chain and sparam rows at every corner
+
+   * - DR21
+     - The wiring netlist gave the stage-1 sources the stage-2 return
+       (0.20 Ohm) where the drawing gives 2.46 Ohm common and 0.42 Ohm a
+       side for the difference current, and left out the 17 Ohm branch from
+       each coupling capacitor to its gate. With about 80 mS a side that is
+       about 0.3 dB of gain, and the common drop shifts the units' bias.
+     - medium
+     - The joined extraction carries the stage-1 source network and the gate
+       branches as resistors, with the values that layout/core.py works out.
+       The gain fell 0.23 dB at typical and the peak moved 2.6 MHz, so no
+       capacitor was retuned. Rpc in ota1 moved to 5 um for the 30 mV that
+       the common drop adds to vb1.
+     - every row on the extracted core; tests/test_rf_devices.py
+   * - DR22
+     - Every row was judged at k = 0.6, while the specification allows 0.5
+       to 0.7, which moves both tanks and the interstage ratio.
+     - medium
+     - k of both transformers is a corner parameter, and the crossings run
+       takes k = 0.5 and 0.7 at the four corners for the sparam, compression
+       and supply-tone benches. The datasheet has a table by k.
+     - ``make crossings`` (design notes), doc/k_table.rst
+   * - DR23
+     - The model's gain error read 0.000 dB at every corner because the
+       chain and the cascade of its halves are one small-signal circuit, so
+       the row tested arithmetic, not the fitted supply term.
+     - medium
+     - The model bench also compares the model's code-3 gain at the far end
+       of the supply range, through the fitted supply term, with the
+       transistors at that supply.
+     - model_cross_supply row at every corner
+   * - DR27
+     - An RC on vdd1 needs about 2 nF for 10 dB at 10 MHz behind 25 Ohm,
+       0.17 mm2 of thin-oxide gate whose tunnelling breaks the off current.
+     - high
+     - A PMOS feed opened by en carries the stage-1 current, so vdd1 and its
+       500 pF of MOS capacitance are isolated from vdd while en is low. The
+       same capacitor behind Rfeed1 read 28.9 uA of off current at typical.
+     - off_current row at every corner; split bench
+   * - DR29
+     - The proposed feed rejected only 0 to 3 dB at 10 MHz at slow_cold,
+       because the pass device's Cgd makes its gate follow vdd1 by about 5%,
+       so with gm of about 0.15 S the feed looks like about 100 Ohm there.
+     - high
+     - About 500 pF of thin-oxide gate on vdd1 in the same change. The split
+       bench then read -64.2 dBc on the feed path, against -62 dBc budgeted.
+     - split bench and sidebands row at every corner
+   * - DR30
+     - With stage 1 drawing almost nothing (en high before vb1 is up, or
+       every group parked) the feed loop had 12 to 31 degrees of phase
+       margin, and at ff, 85 C the pass device's own leakage exceeds the
+       load, so vdd1 rises towards vdd.
+     - medium
+     - A bleed of about 0.9 mA from vdd1 to vss, switched by en.
+     - feed_light_phase_margin row at every corner
+   * - DR31
+     - The pass gate is slewed by the error pair's tail alone (about 10 uA
+       into about 95 pF), so a 12 mA load step from light load pulls vdd1
+       down for several microseconds (9.5 us to settle at ss, -20 C), which
+       a burst ramp of stage 2 and the keepers would do.
+     - high for a burst ramp, low in the static mode
+     - None in this change. The burst mode must size the feed's gate drive
+       or pre-bias the gate before its ramp.
+     - start-up bench (vb1 and vb2 settling printed); the burst bench
+   * - DR32
+     - With 1.24 nF on vdd1 the full-load phase margin fell to 48 degrees,
+       and to 20 to 34 degrees between 0.1 and 1 mA of load.
+     - medium
+     - 500 pF, with the pass device's Cgd splitting the poles. The loop
+       bench reads 76 to 81 degrees at full load and 52 to 54 degrees with
+       stage 1 off.
+     - feed_phase_margin and feed_light_phase_margin rows
+   * - DR33
+     - The error pair's offset put vdd1 36 to 51 mV under its set point at
+       1.08 V, and the set-point device sat at the edge of triode there.
+     - low
+     - Both inputs divided down and the tail sunk by the reference; vdd1 is
+       0.71 to 0.74 vdd over the corners.
+     - feed_setpoint and feed_headroom rows
+   * - DR34
+     - In 2 of about 200 probe runs the operating point settled in a
+       nonphysical state (set point at -4.5e14 V, vdd1 at 1.185 V under
+       12 mA), which the check for a transient fallback does not see.
+     - low
+     - The loop bench holds vdd1 over vdd between 0.70 and 0.78 at every
+       corner.
+     - feed_setpoint row
+
+The feed's review was made with the specification, the plan and the
+proposed netlists alone, by hand calculation and probe decks of the feed by
+itself. It also found sound the polarity of the loop and its margin at full
+load, no peaking of the supply transfer, the pass device's saturation at
+every corner, every device within its voltage maximum, the off current, the
+leakage of the MOS capacitor while on (12 to 148 uA), start-up from either
+order of supply and en, and the feed's noise on vdd1 (4 nV/rtHz at 10 MHz).
+It also noted that the proposed top carried the coupling parameter of DR22
+without saying so.
+DR20 no longer holds as written: vdd1 sits at 0.73 vdd while the replica's
+drain is held at 0.79 vdd, 0.06 to 0.08 V apart, which the gain rows at every
+corner cover.
 
 The common-mode figure was checked once outside CI by a sparam run at
 typical (``signoff sim signoff/gisvane.toml sparam --corner typ --samples 0``,

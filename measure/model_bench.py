@@ -12,18 +12,24 @@ import numpy as np
 
 import model_fit
 import split_top
+from sideband import TONE_PEAK_V
 from waveform import (MeasureError, dbm, numbers, read_table, read_wrdata, require_whole_cycles,
                       tone)
 
 ROOT = Path(__file__).resolve().parents[1]
+SUPPLY_RANGE = (1.08, 1.32)
 DECKS = {
     "compress0": ("benches/model_compression.sp",
                   {"code_high": 0, "code_low": 0, "first_dbm": -16, "step_db": 1.5, "steps": 22}),
-    "sparam": ("benches/model_sparam.sp", {}),
+    "sparam": ("benches/model_sparam.sp", {"supply_low": SUPPLY_RANGE[0], "supply_high": SUPPLY_RANGE[1]}),
     "compress3": ("benches/model_compression.sp",
                   {"code_high": 1, "code_low": 1, "first_dbm": -26, "step_db": 1.5, "steps": 17}),
     "enable": ("benches/model_enable.sp", {}),
+    "supply": ("benches/model_supply.sp", {}),
 }
+BIAS_NODES = ("vdd1", "vb1", "vb2")
+HOLD_TOLERANCE = 1e-4
+STATIC_TOLERANCE_PCT = 5.0
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op"
                     r"|no such command|Unable to open|Undefined parameter|failed!", re.I | re.M)
 
@@ -74,6 +80,42 @@ def steps(folder):
     return incident, gate, output, pin
 
 
+def supply_run(folder):
+    """Frequencies and the gain's magnitude and phase sensitivities to ripple
+    on vdd, from the supply run's steps with the bias nodes held and its ripple."""
+    def gain(name):
+        return model_fit.two_port(model_fit.read_ports(folder / f"chain_{name}.txt"), 1, 2)[1, 0]
+
+    # The nodes are held at the operating point that they had free, so the gain must not move.
+    moved = abs(gain("held") / gain("free") - 1)
+    if moved > HOLD_TOLERANCE:
+        raise MeasureError(f"holding the bias nodes at their operating point moved the gain by {moved:.2e}")
+
+    partials = {}
+    for node in ("vdd", *BIAS_NODES):
+        ends = [(read_table(folder / f"step_{node}_{side}.txt", 1)[0, 0], gain(f"{node}_{side}"))
+                for side in ("low", "high")]
+        partials[node] = model_fit.log_sensitivity(*ends)
+    frequency, columns = model_fit.read_sweep(folder / "ripple.txt")
+    missing = [node for node in BIAS_NODES if f"v({node})" not in columns]
+    if missing:
+        raise MeasureError(f"{folder / 'ripple.txt'}: no ripple for {', '.join(missing)}")
+    ripple = {node: columns[f"v({node})"] for node in BIAS_NODES}
+    direct = partials.pop("vdd")
+    return (frequency, *model_fit.supply_response(direct, partials, ripple))
+
+
+def static_error(chain, magnitude, phase):
+    """How far the bias nodes' sensitivities at the lowest frequency are from
+    the chain's own static ones, in percent, which must be small."""
+    static = complex(*chain)
+    error = 100 * abs(complex(magnitude.real, phase.real) - static) / abs(static)
+    if error > STATIC_TOLERANCE_PCT:
+        raise MeasureError(f"the bias nodes' sensitivities add up to {error:.1f} % off the chain's own, "
+                           "so a path from vdd to the gain is missing")
+    return error
+
+
 def fit(folder, vdd):
     """Model parameters and the transistors' figures from the four runs."""
     values = {"z0": model_fit.Z0, "vdd0": vdd}
@@ -105,6 +147,22 @@ def fit(folder, vdd):
     values["s_mag"] = (abs(s_high) - abs(s_low)) / (abs(nominal) * (v_high - v_low))
     values["s_phase"] = float(np.angle(s_high / s_low)) / (v_high - v_low)
     transistor["supply"] = supply
+
+    # supply against ripple frequency, in two sections under the static term
+    frequency, magnitude, phase = supply_run(folder / "supply")
+    sections, fit_error = model_fit.fit_sections(frequency, magnitude, phase)
+    for k, (s_mag, s_phase, corner) in enumerate(sections, 1):
+        values[f"s_mag_{k}"], values[f"s_phase_{k}"], values[f"f_{k}"] = s_mag, s_phase, corner
+    transistor["ripple"] = (frequency, magnitude, phase, fit_error)
+
+    # code 3 at both ends of the supply range, kept out of the fit
+    transistor["range"] = {}
+    for side, end in zip(("low", "high"), SUPPLY_RANGE):
+        written = read_table(folder / f"sparam/vdd_range_{side}.txt", 1)[0, 0]
+        if abs(written - end) > 1e-6:
+            raise MeasureError(f"the {side} end of the supply range ran at {written} V, not {end} V")
+        ports = model_fit.read_ports(folder / f"sparam/chain_range_{side}.txt")
+        transistor["range"][end] = model_fit.two_port(ports, 1, 2)[1, 0]
 
     # stage 1 from code 0, where it alone sees a large input
     incident, gate, output, pin = steps(folder / "compress0")
@@ -172,6 +230,26 @@ def probe(folder, parameters, points):
     return gains, np.array(outputs), turn_on
 
 
+def far_ends(vdd):
+    """Ends of the supply range away from this vdd, which are both ends for a vdd inside the range."""
+    low, high = SUPPLY_RANGE
+    if not low - 1e-6 <= vdd <= high + 1e-6:
+        raise MeasureError(f"{vdd} V is outside the supply range of {low} to {high} V")
+    return [end for end in SUPPLY_RANGE if abs(end - vdd) > 1e-3]
+
+
+def cross_supply(ends, model, transistor):
+    """The model against the transistors at the end where their gains differ most, in dB."""
+    if not ends:
+        raise MeasureError("no end of the supply range to compare")
+    rows = [(abs(model_fit.db(model[end]) - model_fit.db(transistor[end])), end) for end in ends]
+    error, end = max(rows)
+    return {"cross_supply_vdd_v": end,
+            "cross_supply_model_gain_db": model_fit.db(model[end]),
+            "cross_supply_transistor_gain_db": model_fit.db(transistor[end]),
+            "cross_supply_error_db": error}
+
+
 def figures(folder, vdd):
     values, transistor = fit(folder, vdd)
     parameters = folder / "model.params"
@@ -194,9 +272,11 @@ def figures(folder, vdd):
     small = 1e-3
     points = [(3, abs(x), vdd) for x in incident3] + [(0, abs(x), vdd) for x in incident0]
     points += [(3, small, v_low), (3, small, v_high)]
+    points += [(3, small, end) for end in SUPPLY_RANGE]
     gains, outputs, model_turn_on = probe(folder, parameters, points)
     model3, model0 = outputs[:len(incident3)], outputs[len(incident3):len(incident3) + len(incident0)]
-    model_low, model_high = outputs[-2:]
+    model_low, model_high = outputs[-4:-2]
+    model_range = {end: output / small for end, output in zip(SUPPLY_RANGE, outputs[-2:])}
 
     result = {}
     for code in model_fit.CODES:
@@ -244,6 +324,21 @@ def figures(folder, vdd):
     result["model_turn_on_us"] = model_turn_on * 1e6
     result["off_current_ua"] = transistor["off_current"] * 1e6
     result["split_coupling_db"] = transistor["split_coupling_db"]
+
+    # supply against ripple frequency: the static part that the bias nodes'
+    # sensitivities add up to, against the chain's own, the sections' fit, and
+    # the sidebands that the block runs predict for the supply-tone bench
+    frequency, magnitude, phase, fit_error = transistor["ripple"]
+    result["supply_static_error_pct"] = static_error((values["s_mag"], values["s_phase"]), magnitude[0], phase[0])
+    result["supply_fit_error_db"] = fit_error
+    for k in range(1, model_fit.SECTIONS + 1):
+        result[f"supply_f{k}_khz"] = values[f"f_{k}"] / 1e3
+    for tone in (1e6, 10e6, 50e6):
+        at = [model_fit.interpolate_response(frequency, response, tone) for response in (magnitude, phase)]
+        result[f"block_sideband_{tone / 1e6:.0f}mhz_dbc"] = float(model_fit.larger_sideband_db(*at, TONE_PEAK_V))
+
+    # the supply term carried from the corner's vdd to the far end of the supply range
+    result.update(cross_supply(far_ends(vdd), model_range, transistor["range"]))
     return result
 
 

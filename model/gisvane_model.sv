@@ -4,6 +4,12 @@
 // rises the output stays off for t_delay and then ramps in with time constant tau,
 // and it drops to zero at once when bias_en falls. The parameters are read at time 0
 // from the file named by +model_params=FILE.
+//
+// The supply term's sensitivity falls with the frequency of the ripple on vdd,
+// because the bias loops and the decoupling hold the bias nodes against fast
+// ripple. For the magnitude (s_mag, s_mag_1, s_mag_2) and the phase alike,
+//   s(f) = s_hf + s_1 / (1 + j f / f_1) + s_2 / (1 + j f / f_2),  s_hf = s - s_1 - s_2,
+// so that s_mag and s_phase stay the static sensitivities.
 `timescale 1ns / 1ps
 
 module gisvane_model #(
@@ -21,7 +27,10 @@ module gisvane_model #(
   output logic       settled
 );
 
-  localparam int COUNT = 52;
+  localparam int COUNT = 58;
+  localparam int SECTIONS = 2;
+  localparam real PI = 3.14159265358979323846;
+  localparam real SETTLED_V = 1e-12;
 
   // parameter file
   string names [COUNT];
@@ -34,12 +43,22 @@ module gisvane_model #(
   real t2_re [4], t2_im [4];
   real a1, p1, phimax1, a2, p2, phimax2;
   real s_mag, s_phase;
+  real s_mag_section [SECTIONS], s_phase_section [SECTIONS], f_section [SECTIONS];
   real t_delay, tau;
   real gain_re [4], gain_im [4];
 
   // turn-on state
   real     g_on = 0.0;
   realtime rise_time = 0.0;
+
+  // supply state: vdd - vdd0 through each section's low-pass, and the value
+  // of vdd - vdd0 held since the last update
+  real     lagged [SECTIONS];
+  real     held = 0.0;
+  realtime held_time = 0.0;
+  bit      supply_settled = 1'b1;
+  real     supply_step = 1.0;
+  int      supply_ticks = 0;
 
   // line reading, also used by the probe and the logic bench
   function automatic bit is_space(input byte c);
@@ -155,6 +174,32 @@ module gisvane_model #(
     return remaining < 1e-12 ? 1.0 : 1.0 - remaining;
   endfunction
 
+  // Bring each section's low-pass up to now, taking vdd as constant since the
+  // last update. That is exact for the steps in which a testbench drives vdd,
+  // and it does not depend on the order of a tick and a vdd change at one time.
+  // While the bias is off the sections follow vdd at once.
+  task automatic advance_supply;
+    real elapsed, target;
+    bit  running;
+    elapsed = ($realtime - held_time) * 1e-9;
+    target = vdd - vdd0;
+    running = loaded && bias_en === 1'b1;
+    supply_settled = 1'b1;
+    for (int k = 0; k < SECTIONS; k++) begin
+      if (running)
+        lagged[k] = held + (lagged[k] - held) * $exp(-2.0 * PI * f_section[k] * elapsed);
+      if (!running || (lagged[k] - target <= SETTLED_V && target - lagged[k] <= SETTLED_V)) begin
+        lagged[k] = target;
+      end else begin
+        if (supply_settled || 0.25e9 / (2.0 * PI * f_section[k]) < supply_step)
+          supply_step = 0.25e9 / (2.0 * PI * f_section[k]);
+        supply_settled = 1'b0;
+      end
+    end
+    held = target;
+    held_time = $realtime;
+  endtask
+
   // parameter names
   task automatic name_slots;
     int slot = 0;
@@ -177,6 +222,11 @@ module gisvane_model #(
     names[slot++] = "phimax2";
     names[slot++] = "s_mag";
     names[slot++] = "s_phase";
+    for (int k = 1; k <= SECTIONS; k++) begin
+      names[slot++] = $sformatf("s_mag_%0d", k);
+      names[slot++] = $sformatf("s_phase_%0d", k);
+      names[slot++] = $sformatf("f_%0d", k);
+    end
     names[slot++] = "t_delay";
     names[slot++] = "tau";
   endtask
@@ -275,6 +325,13 @@ module gisvane_model #(
     phimax2 = value_of("phimax2");
     s_mag = value_of("s_mag");
     s_phase = value_of("s_phase");
+    for (int k = 0; k < SECTIONS; k++) begin
+      s_mag_section[k] = value_of($sformatf("s_mag_%0d", k + 1));
+      s_phase_section[k] = value_of($sformatf("s_phase_%0d", k + 1));
+      f_section[k] = value_of($sformatf("f_%0d", k + 1));
+      if (!(f_section[k] > 0.0))
+        $fatal(1, "gisvane_model: %s needs f_%0d above 0", path, k + 1);
+    end
     t_delay = value_of("t_delay");
     tau = value_of("tau");
     if (!(z0 > 0.0 && a1 > 0.0 && p1 > 0.0 && a2 > 0.0 && p2 > 0.0 && tau > 0.0 && t_delay >= 0.0))
@@ -299,12 +356,22 @@ module gisvane_model #(
     if (bias_en === 1'b1) g_on = ramp($realtime - rise_time);
   end
 
+  // Tick four times in the time constant of the fastest section that still
+  // moves, so that the output follows the sections while vdd is still.
+  always begin : supply_tick
+    wait (supply_settled == 1'b0);
+    #(supply_step);
+    supply_ticks++;
+  end
+
   // An illegal group pattern with bias_en high gives zero output, code 0 and
   // active low, while settled still follows the bias turn-on.
-  always @(bias_en, grp_on, vdd, in_re, in_im, g_on, loaded) begin : envelope
+  always @(bias_en, grp_on, vdd, in_re, in_im, g_on, loaded, supply_ticks) begin : envelope
     logic [1:0] level;
     logic       legal;
-    real        amplitude, supply, k_re, k_im, u_re, u_im, w_re, w_im, v_re, v_im;
+    real        amplitude, supply, magnitude, phase, k_re, k_im, u_re, u_im, w_re, w_im, v_re, v_im;
+
+    advance_supply();
 
     legal = 1'b1;
     level = 2'd0;
@@ -326,9 +393,16 @@ module gisvane_model #(
       polar(rapp(amplitude, a1, p1), am_pm(amplitude, a1, phimax1), k_re, k_im);
       cmul(in_re, in_im, k_re, k_im, u_re, u_im);
 
-      // code gain and supply
+      // code gain and supply, each section taking back its share of the
+      // ripple that its low-pass has not passed
       supply = vdd - vdd0;
-      polar(1.0 + s_mag * supply, s_phase * supply, k_re, k_im);
+      magnitude = s_mag * supply;
+      phase = s_phase * supply;
+      for (int k = 0; k < SECTIONS; k++) begin
+        magnitude -= s_mag_section[k] * (supply - lagged[k]);
+        phase -= s_phase_section[k] * (supply - lagged[k]);
+      end
+      polar(1.0 + magnitude, phase, k_re, k_im);
       cmul(u_re, u_im, k_re, k_im, w_re, w_im);
       cmul(gain_re[level], gain_im[level], w_re, w_im, v_re, v_im);
 

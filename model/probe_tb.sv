@@ -14,6 +14,9 @@ module probe_tb;
     in_re = amplitude;
     in_im = 0.0;
     #1;
+
+    // The points are static, so the supply sections settle on the new vdd first.
+    wait (model.supply_settled == 1'b1);
     if (active !== 1'b1 || code !== level[1:0])
       $fatal(1, "probe: code %0d not active (active=%b code=%b grp_on=%b)", level, active, code, grp_on);
     if (!model.is_finite(out_re) || !model.is_finite(out_im))

@@ -1,6 +1,6 @@
-"""Long records of the chip model, each checked at one transistor point.
+"""Long records of the chip model, each checked against transistor points.
 
-Usage: model_records.py PARAMS MODEL_LOG SUPPLY_TONE_LOG OUTPUT_FOLDER
+Usage: model_records.py PARAMS MODEL_LOG TONE_LOG_1MHZ TONE_LOG_10MHZ TONE_LOG_50MHZ OUTPUT_FOLDER
 """
 
 import math
@@ -15,10 +15,12 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+from sideband import read_tone  # noqa: E402
 from waveform import MeasureError, dbm  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)$")
 INPUT_DBM = np.arange(-30.0, 15.01, 0.5)
+TONES = (1e6, 10e6, 50e6)
 
 
 def logged_figures(path):
@@ -61,12 +63,36 @@ def sidebands(folder, parameters):
     return np.array([[float(value) for value in row] for row in rows])
 
 
-def main(parameters, model_log, tone_log, folder):
+def transistor_sideband(log, tone):
+    """The larger sideband of one supply-tone run, whose folder must say that it ran this tone."""
+    folder = Path(log).parent
+    ran = read_tone(folder)
+    if abs(ran - tone) > 1e-6 * tone:
+        raise MeasureError(f"{log}: the run is at {ran:g} Hz, not {tone:g} Hz")
+    return figure(logged_figures(log), "sideband_dbc", log)
+
+
+def tone_rows(table, transistors):
+    """Model, transistors and their difference at each tone of the supply-tone runs."""
+    lines = []
+    for tone, measured in zip(TONES, transistors):
+        index = np.nonzero(np.abs(table[:, 0] - tone) <= 1e-6 * tone)[0]
+        if len(index) != 1:
+            raise MeasureError(f"the model's record has no tone at {tone:g} Hz")
+        model = max(table[index[0], 1], table[index[0], 2])
+        name = f"{tone / 1e6:.0f}mhz"
+        lines += [f"model_sideband_{name}_dbc = {model:.3f}",
+                  f"transistor_sideband_{name}_dbc = {measured:.3f}",
+                  f"sideband_{name}_difference_db = {model - measured:.3f}"]
+    return lines
+
+
+def main(parameters, model_log, tone_1mhz, tone_10mhz, tone_50mhz, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = model_fit.read_parameters(parameters)
     transistor = logged_figures(model_log)
-    tone = logged_figures(tone_log)
+    transistors = [transistor_sideband(log, tone) for log, tone in zip((tone_1mhz, tone_10mhz, tone_50mhz), TONES)]
 
     # AM-AM and AM-PM, checked at the code-3 1 dB point and the code-0 compressed point
     rows, op1db = am_curves(folder, parameters, values["vdd0"])
@@ -81,24 +107,19 @@ def main(parameters, model_log, tone_log, folder):
     lines.append(f"transistor_op1db_code0_dbm = {measured:.3f}")
     lines.append(f"op1db_code0_error_db = {abs(op1db[0] - measured):.3f}")
 
-    # sidebands, checked at 10 MHz
+    # sidebands, checked at 1, 10 and 50 MHz
     table = sidebands(folder, parameters)
     (folder / "sidebands.txt").write_text(
         "# model sidebands at 0 dBm out, code 3, 10 mV on vdd: tone Hz, lower dBc, upper dBc\n"
         + "\n".join(f"{row[0]:.6e} {row[1]:.3f} {row[2]:.3f}" for row in table) + "\n")
-    at_10mhz = table[np.argmin(np.abs(table[:, 0] - 10e6))]
-    model_sideband = max(at_10mhz[1], at_10mhz[2])
-    measured = figure(tone, "sideband_dbc", tone_log)
-    lines += [f"model_sideband_10mhz_dbc = {model_sideband:.3f}",
-              f"transistor_sideband_10mhz_dbc = {measured:.3f}",
-              f"sideband_10mhz_error_db = {abs(model_sideband - measured):.3f}",
-              f"model_sideband_spread_db = {table[:, 1:].max() - table[:, 1:].min():.3f}"]
+    lines += tone_rows(table, transistors)
+    lines.append(f"model_sideband_spread_db = {table[:, 1:].max() - table[:, 1:].min():.3f}")
     (folder / "records.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 7:
         sys.exit(__doc__.strip())
     try:
         main(*sys.argv[1:])

@@ -65,3 +65,130 @@ def test_steps_too_few(tmp_path):
     write_steps(tmp_path, (1, 1), [0.1, 0.2, 0.3])
     with pytest.raises(MeasureError, match="fewer than four"):
         model_bench.steps(tmp_path)
+
+
+# agreement at the far end of the supply range
+
+def test_far_ends_of_supply_range():
+    assert model_bench.far_ends(1.08) == [1.32]
+    assert model_bench.far_ends(1.32) == [1.08]
+    assert model_bench.far_ends(1.20) == [1.08, 1.32]
+
+
+@pytest.mark.parametrize("vdd", [1.0, 1.4])
+def test_far_ends_outside_range(vdd):
+    with pytest.raises(MeasureError, match="outside the supply range"):
+        model_bench.far_ends(vdd)
+
+
+@pytest.mark.parametrize("low_error, high_error, worse", [(0.3, -0.8, 1.32), (-0.8, 0.3, 1.08)])
+def test_cross_supply_takes_worse_end(low_error, high_error, worse):
+    transistor = {1.08: 4.0 * np.exp(0.3j), 1.32: 10.0 * np.exp(-0.2j)}
+    # the model's phase differs too, which the figure does not count
+    model = {1.08: 4.0 * 10 ** (low_error / 20) * np.exp(1.3j), 1.32: 10.0 * 10 ** (high_error / 20)}
+    result = model_bench.cross_supply([1.08, 1.32], model, transistor)
+    assert result["cross_supply_vdd_v"] == worse
+    assert result["cross_supply_error_db"] == pytest.approx(0.8)
+    known = {1.08: 12.0412, 1.32: 20.0}
+    error = {1.08: low_error, 1.32: high_error}
+    assert result["cross_supply_transistor_gain_db"] == pytest.approx(known[worse], abs=1e-4)
+    assert result["cross_supply_model_gain_db"] == pytest.approx(known[worse] + error[worse], abs=1e-4)
+
+
+def test_cross_supply_skips_corner_end():
+    # at a corner at 1.08 V only 1.32 V counts, though the model is further off at 1.08 V
+    transistor = {1.08: 4.0, 1.32: 10.0}
+    model = {1.08: 4.0 * 10 ** (2.0 / 20), 1.32: 10.0 * 10 ** (-0.25 / 20)}
+    result = model_bench.cross_supply(model_bench.far_ends(1.08), model, transistor)
+    assert result["cross_supply_vdd_v"] == 1.32
+    assert result["cross_supply_error_db"] == pytest.approx(0.25)
+
+
+def test_cross_supply_needs_an_end():
+    with pytest.raises(MeasureError, match="no end"):
+        model_bench.cross_supply([], {}, {})
+
+
+# supply against ripple frequency, from the supply run's files
+
+PARTIALS = {"vdd": 0.3 + 0.25j, "vdd1": 0.4 + 0.1j, "vb1": 2.3 - 0.9j, "vb2": 4.3 - 1.4j}
+OPERATING = {"vdd": 1.2, "vdd1": 0.88, "vb1": 0.65, "vb2": 0.76}
+
+
+def write_chain(path, gain):
+    values = {"S_1_1": 0.1, "S_1_2": 0.001, "S_2_1": gain, "S_2_2": 0.2}
+    header = " frequency" + "".join(f" {name} {name}" for name in values)
+    row = f" {CARRIER:.10e}" + "".join(f" {complex(v).real:.12e} {complex(v).imag:.12e}" for v in values.values())
+    path.write_text(f"{header}\n{row}\n")
+
+
+def write_supply_run(folder, held_gain=None):
+    """Gains stepped on each node by known log sensitivities, and a ripple on each bias node."""
+    nominal = 7.0 * np.exp(-1.2j)
+    write_chain(folder / "chain_free.txt", nominal)
+    write_chain(folder / "chain_held.txt", nominal if held_gain is None else held_gain)
+    for node, partial in PARTIALS.items():
+        for side, sign in (("low", -1), ("high", 1)):
+            step = sign * 0.01
+            (folder / f"step_{node}_{side}.txt").write_text(f"{OPERATING[node] + step:.6f}\n")
+            write_chain(folder / f"chain_{node}_{side}.txt", nominal * np.exp(partial * step))
+    frequency = np.logspace(1, 9, 9)
+    ripple = {"v(vdd1)": 0.03 + 0.75 / (1 + 1j * frequency / 1e6), "v(vb1)": np.full(9, 0.07 + 0j),
+              "v(vb2)": 0.01 + 0.035 / (1 + 1j * frequency / 1e6)}
+    header = " frequency" + "".join(f" {name} {name}" for name in ripple)
+    rows = [f" {f:.12e}" + "".join(f" {ripple[name][i].real:.12e} {ripple[name][i].imag:.12e}" for name in ripple)
+            for i, f in enumerate(frequency)]
+    (folder / "ripple.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+    return frequency, ripple
+
+
+def test_supply_run_known_response(tmp_path):
+    frequency, ripple = write_supply_run(tmp_path)
+    found, magnitude, phase = model_bench.supply_run(tmp_path)
+    assert found == pytest.approx(frequency)
+    known = PARTIALS["vdd"] + sum(PARTIALS[node].real * ripple[f"v({node})"] for node in ("vdd1", "vb1", "vb2"))
+    assert magnitude == pytest.approx(known.real + 1j * np.imag(known - PARTIALS["vdd"]), abs=1e-6)
+    known_phase = PARTIALS["vdd"].imag + sum(PARTIALS[node].imag * ripple[f"v({node})"] for node in ("vdd1", "vb1", "vb2"))
+    assert phase == pytest.approx(known_phase, abs=1e-6)
+
+
+def test_supply_run_held_gain_must_match(tmp_path):
+    write_supply_run(tmp_path, held_gain=7.0 * np.exp(-1.2j) * 1.001)
+    with pytest.raises(MeasureError, match="moved the gain by 1.00e-03"):
+        model_bench.supply_run(tmp_path)
+
+
+def test_supply_run_needs_every_ripple(tmp_path):
+    write_supply_run(tmp_path)
+    text = (tmp_path / "ripple.txt").read_text().splitlines()
+    kept = [" ".join(line.split()[:5]) for line in text]
+    (tmp_path / "ripple.txt").write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match="no ripple for vb2"):
+        model_bench.supply_run(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["chain_vb1_high.txt", "step_vdd1_low.txt"])
+def test_supply_run_missing_file(tmp_path, name):
+    write_supply_run(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises((MeasureError, OSError)):
+        model_bench.supply_run(tmp_path)
+
+
+def test_supply_run_garbled_step(tmp_path):
+    write_supply_run(tmp_path)
+    (tmp_path / "step_vb2_high.txt").write_text("0.77 V\n")
+    with pytest.raises(MeasureError):
+        model_bench.supply_run(tmp_path)
+
+
+def test_static_error_known():
+    # the nodes add up to 0.95 + 0.25j against the chain's 1 + 0.25j
+    error = model_bench.static_error((1.0, 0.25), 0.95 + 1e-4j, 0.25 - 2e-4j)
+    assert error == pytest.approx(100 * 0.05 / abs(1 + 0.25j))
+
+
+@pytest.mark.parametrize("magnitude", [0.9, 1.1])
+def test_static_error_too_large(magnitude):
+    with pytest.raises(MeasureError, match="a path from vdd to the gain is missing"):
+        model_bench.static_error((1.0, 0.25), magnitude, 0.25)

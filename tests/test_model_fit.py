@@ -233,3 +233,145 @@ def test_split_of_real_top():
     from pathlib import Path
     text = split_top.split((Path(__file__).resolve().parents[1] / "circuits/gisvane.spice").read_text())
     assert text.count("g2c_p") >= 3
+
+
+# supply against ripple frequency
+
+def write_sweep(path, frequency, columns):
+    names = "".join(f" {name} {name}" for name in columns)
+    rows = [f" {f:.12e}" + "".join(f" {value.real:.12e} {value.imag:.12e}" for value in values)
+            for f, *values in zip(frequency, *columns.values())]
+    path.write_text(f" frequency{names}\n" + "\n".join(rows) + "\n")
+
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "ripple.txt"
+    write_sweep(path, [10.0, 100.0], {"v(a)": np.array([1 + 2j, 3 - 4j]), "v(b)": np.array([0.5j, -0.5])})
+    frequency, columns = model_fit.read_sweep(path)
+    assert list(frequency) == [10.0, 100.0]
+    assert list(columns["v(a)"]) == [1 + 2j, 3 - 4j]
+    assert list(columns["v(b)"]) == [0.5j, -0.5]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" frequency v(a) v(a)\n 10 1 nan\n 100 1 2\n", "non-finite"),
+    (" frequency v(a) v(a)\n 10 1 2x\n 100 1 2\n", "not a number"),
+    (" frequency v(a) v(b)\n 10 1 2\n 100 1 2\n", "do not pair"),
+    (" frequency v(a) v(a)\n 100 1 2\n 10 1 2\n", "rise"),
+    (" frequency v(a) v(a)\n 10 1 2\n", "fewer than two"),
+    (" frequency v(a) v(a)\n 10 1 2\n 100 1\n", "expected 3 numbers"),
+])
+def test_read_sweep_garbled(tmp_path, text, message):
+    path = tmp_path / "ripple.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model_fit.read_sweep(path)
+
+
+def test_read_sweep_missing(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model_fit.read_sweep(tmp_path / "ripple.txt")
+
+
+def test_log_sensitivity():
+    # 2 % more gain and 10 mrad more phase over 20 mV
+    low, high = (1.19, 2.0), (1.21, 2.0 * cmath.exp(0.02 + 0.01j))
+    assert model_fit.log_sensitivity(low, high) == pytest.approx(1.0 + 0.5j)
+
+
+def test_log_sensitivity_needs_rising_steps():
+    with pytest.raises(MeasureError, match="do not rise"):
+        model_fit.log_sensitivity((1.21, 2.0), (1.19, 2.1))
+
+
+def test_supply_response_adds_nodes():
+    ripple = {"vdd1": np.array([0.8, 0.02 - 0.1j]), "vb2": np.array([0.05, 0.01j])}
+    partials = {"vdd1": 0.4 + 0.1j, "vb2": 4.0 - 1.5j}
+    magnitude, phase = model_fit.supply_response(0.3 + 0.2j, partials, ripple)
+    assert magnitude == pytest.approx([0.3 + 0.32 + 0.2, 0.3 + 0.4 * (0.02 - 0.1j) + 0.04j])
+    assert phase == pytest.approx([0.2 + 0.08 - 0.075, 0.2 + 0.1 * (0.02 - 0.1j) - 0.015j])
+
+
+def test_supply_response_needs_every_node():
+    with pytest.raises(MeasureError, match="nodes"):
+        model_fit.supply_response(0.3, {"vdd1": 0.4, "vb2": 4.0}, {"vdd1": np.ones(2)})
+
+
+SECTIONS = [(0.45, -0.05, 150e3), (0.2, 0.04, 7e6)]
+
+
+def test_section_response_limits():
+    low, high = [1.0], [1e13]
+    magnitude, phase = model_fit.section_response((1.0, 0.25), SECTIONS, low + high)
+    assert magnitude[0] == pytest.approx(1.0, abs=1e-5)
+    assert phase[0] == pytest.approx(0.25, abs=1e-5)
+    assert magnitude[1] == pytest.approx(1.0 - 0.45 - 0.2, abs=1e-5)
+    assert phase[1] == pytest.approx(0.25 + 0.05 - 0.04, abs=1e-5)
+
+
+def test_section_response_at_corner():
+    # alone, a section is half through at its corner, with a phase of 45 degrees
+    magnitude, phase = model_fit.section_response((1.0, 0.0), [(0.6, 0.0, 1e6)], [1e6])
+    assert magnitude[0] == pytest.approx(0.7 - 0.3j)
+    assert phase[0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("phase, larger", [(1j, "lower"), (-1j, "upper")])
+def test_larger_sideband_either_side(phase, larger):
+    # gain 1 + m + jp with M = 1 and P = +-j: one sideband cancels, the other doubles
+    lower, upper = model_fit.sidebands(1.0, phase, 0.01)
+    assert abs({"lower": lower, "upper": upper}[larger]) == pytest.approx(0.01)
+    assert abs({"lower": upper, "upper": lower}[larger]) == pytest.approx(0.0, abs=1e-15)
+    assert model_fit.larger_sideband_db(1.0, phase, 0.01) == pytest.approx(-40.0)
+
+
+def test_am_sidebands_are_equal():
+    lower, upper = model_fit.sidebands(0.9, 0.0, 0.01)
+    assert lower == pytest.approx(upper) and abs(lower) == pytest.approx(0.0045)
+
+
+def sweep():
+    return np.logspace(1, 9, 161)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_sections_recovers_two_sections(order):
+    frequency = sweep()
+    magnitude, phase = model_fit.section_response((1.0, 0.25), SECTIONS[::order], frequency)
+    sections, error = model_fit.fit_sections(frequency, magnitude, phase)
+    for fitted, known in zip(sections, SECTIONS):
+        assert fitted[2] == pytest.approx(known[2], rel=1e-3)
+        assert fitted[:2] == pytest.approx(known[:2], abs=1e-4)
+    assert error < 1e-3
+
+
+def test_fit_sections_of_one_node_held_by_a_capacitor():
+    # a node that follows vdd at dc and is divided down to 3 % above 1 MHz
+    frequency = sweep()
+    ripple = {"vdd1": 0.03 + 0.75 / (1 + 1j * frequency / 1e6)}
+    magnitude, phase = model_fit.supply_response(0.3 + 0.2j, {"vdd1": 0.4 + 0.1j}, ripple)
+    sections, error = model_fit.fit_sections(frequency, magnitude, phase)
+    assert error < 1e-3
+    total = np.sum([section[:2] for section in sections], axis=0)
+    assert total == pytest.approx([0.4 * 0.75, 0.1 * 0.75], abs=1e-4)
+
+
+def test_fit_sections_needs_dc():
+    frequency = np.logspace(3.5, 9, 111)
+    magnitude, phase = model_fit.section_response((1.0, 0.25), SECTIONS, frequency)
+    with pytest.raises(MeasureError, match="two decades"):
+        model_fit.fit_sections(frequency, magnitude, phase)
+
+
+def test_fit_sections_needs_the_band():
+    frequency = np.array([10.0, 1e5, 1e6, 1e7])
+    magnitude, phase = model_fit.section_response((1.0, 0.25), SECTIONS, frequency)
+    with pytest.raises(MeasureError, match="fewer than eight"):
+        model_fit.fit_sections(frequency, magnitude, phase)
+
+
+def test_interpolate_response():
+    frequency = np.array([1e6, 1e7])
+    assert model_fit.interpolate_response(frequency, np.array([1 + 1j, 3 - 1j]), 10 ** 6.5) == pytest.approx(2)
+    with pytest.raises(MeasureError, match="outside"):
+        model_fit.interpolate_response(frequency, np.array([1, 3]), 5e7)

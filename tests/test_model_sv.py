@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests/cases/model_typ_example.params"
 EXAMPLE_EXPECTED = ROOT / "tests/cases/model_typ_example.expected"
 SOURCES = ["model/probe_tb.sv", "model/gisvane_model.sv", "rtl/gain_ctrl.sv"]
+SIDEBAND_SOURCES = ["model/sideband_tb.sv", "model/gisvane_model.sv", "rtl/gain_ctrl.sv"]
 SCALARS = ["a1", "p1", "phimax1", "a2", "p2", "phimax2", "s_mag", "s_phase", "t_delay", "tau"]
 
 
@@ -93,7 +94,8 @@ def base_params():
     for prefix in [f"t1_c{code}" for code in range(4)] + ["t2"]:
         put_matrix(params, prefix, np.eye(2))
     params.update(a1=1e6, p1=1.0, phimax1=0.0, a2=1e6, p2=1.0, phimax2=0.0,
-                  s_mag=0.0, s_phase=0.0, t_delay=1e-8, tau=1e-8)
+                  s_mag=0.0, s_phase=0.0, s_mag_1=0.0, s_phase_1=0.0, f_1=1e5,
+                  s_mag_2=0.0, s_phase_2=0.0, f_2=1e7, t_delay=1e-8, tau=1e-8)
     return params
 
 
@@ -197,6 +199,77 @@ def test_cascade_of_mismatched_blocks(probe):
         assert deg == pytest.approx(math.degrees(cmath.phase(gain)), abs=1e-5)
 
 
+# supply term of 1 + 1.25 dv in magnitude and 0.5 dv in phase, carried from
+# the fit's vdd to an end of the supply range
+@pytest.mark.parametrize("vdd0, vdd, db, deg", [(1.08, 1.32, 2.278867, 6.875494),
+                                                (1.2, 1.08, -1.411621, -3.437747),
+                                                (1.2, 1.32, 1.213957, 3.437747)])
+def test_supply_term_at_far_end(probe, vdd0, vdd, db, deg):
+    params = base_params()
+    params.update(vdd0=vdd0, s_mag=1.25, s_phase=0.5)
+    result = probe(params, [(3, 1e-6, vdd)])
+    assert result.code == 0, result.output
+    assert result.point_gain(0) == pytest.approx((db, deg), abs=1e-5)
+
+
+def test_static_supply_ignores_sections(probe):
+    # the probe's points are static, so only s_mag and s_phase count
+    params = base_params()
+    params.update(s_mag=1.25, s_phase=0.5, s_mag_1=0.6, s_phase_1=0.2, f_1=2e5, s_mag_2=0.3, s_phase_2=-0.1, f_2=5e6)
+    result = probe(params, [(3, 1e-6, 1.08), (3, 1e-6, 1.32)])
+    assert result.code == 0, result.output
+    assert result.point_gain(0) == pytest.approx((-1.411621, -3.437747), abs=1e-5)
+    assert result.point_gain(1) == pytest.approx((1.213957, 3.437747), abs=1e-5)
+
+
+# supply tone against the sections' corners, through the sideband testbench
+
+@pytest.fixture(scope="module")
+def sideband(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sideband")
+    binary = folder / "sideband"
+    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), *SIDEBAND_SOURCES],
+                   cwd=ROOT, check=True, capture_output=True, timeout=60)
+
+    def run(params, name="case"):
+        params_file = folder / f"{name}.params"
+        params_file.write_text(params_text(params))
+        result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params_file}"],
+                                cwd=ROOT, capture_output=True, text=True, timeout=120)
+        rows = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("sideband "):
+                tone, lower, upper = map(float, line.split()[1:])
+                rows[tone] = (lower, upper)
+        return result, rows
+
+    return run
+
+
+def tone_params(first, second):
+    # static 1 in magnitude and 0.25 rad in phase per volt, 0.2 and 0.2 above both corners
+    params = base_params()
+    params.update(s_mag=1.0, s_phase=0.25, s_mag_1=0.5, s_phase_1=0.1, f_1=first,
+                  s_mag_2=0.3, s_phase_2=-0.05, f_2=second)
+    return params
+
+
+def sideband_db(magnitude, phase):
+    return 20 * math.log10(math.hypot(magnitude, phase) * 0.01 / 2)
+
+
+def test_tone_well_below_corners(sideband):
+    result, rows = sideband(tone_params(5e9, 1e10))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert rows[1e5] == pytest.approx((sideband_db(1.0, 0.25),) * 2, abs=0.01)
+
+
+def test_tone_well_above_corners(sideband):
+    result, rows = sideband(tone_params(1.0, 2.0))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert rows[1e8] == pytest.approx((sideband_db(0.2, 0.2),) * 2, abs=0.01)
+
+
 @pytest.mark.parametrize("stage, asat, p", [(1, 0.5, 3.0), (2, 0.7, 2.0), (2, 0.4, 1.2)])
 def test_compression_point(probe, stage, asat, p):
     params = base_params()
@@ -250,6 +323,9 @@ def line_of(name, new):
     (line_of("p1", "p1 1.0x\n"), "is not 'name number': p1 1.0x"),
     (line_of("z0", "z0 100 Ohm\n"), "is not 'name number': z0 100 Ohm"),
     (line_of("s_mag", "s_mag\n"), "is not 'name number': s_mag"),
+    (line_of("f_2", ""), "no value for f_2"),
+    (line_of("f_1", "f_1 0\n"), "needs f_1 above 0"),
+    (line_of("s_phase_1", "s_phase_1 -0.1.2\n"), "is not 'name number': s_phase_1 -0.1.2"),
     (lambda text: text + "a2 2\n", "a2 given again"),
     (lambda text: text + "a3 2\n", "unknown parameter a3"),
 ])

@@ -12,18 +12,19 @@ STOP = 320e-9
 AMPLITUDE = dbm_to_amplitude(0.0)
 
 
-def write_output(folder, output, window=(START, STOP), tail=10e-9):
+def write_output(folder, output, window=(START, STOP), tail=10e-9, tone=TONE):
     time = uneven_time(window[1] + tail)
-    supply = 0.01 * np.sin(2 * np.pi * TONE * time)
+    supply = 0.01 * np.sin(2 * np.pi * tone * time)
     write_wrdata(folder / "supply_tone.txt", time,
                  [0.6 + supply + output(time) / 2, 0.6 + supply - output(time) / 2],
                  ["v(outp)", "v(outn)"])
     (folder / "window.txt").write_text(f"{window[0]:.10e} {window[1]:.10e}\n")
+    (folder / "tone.txt").write_text(f"{tone:g}\n")
 
 
-def am(index):
+def am(index, tone=TONE):
     def output(time):
-        envelope = 1 + index * np.cos(2 * np.pi * TONE * time + 0.7)
+        envelope = 1 + index * np.cos(2 * np.pi * tone * time + 0.7)
         return AMPLITUDE * envelope * np.cos(2 * np.pi * CARRIER * time)
     return output
 
@@ -96,7 +97,45 @@ def test_window_that_is_not_coherent_is_used_as_given(tmp_path):
     assert abs(expected - 20 * math.log10(0.01)) > 0.5
 
 
-@pytest.mark.parametrize("missing", ["supply_tone.txt", "window.txt"])
+@pytest.mark.parametrize("tone", [1e6, 50e6])
+def test_tone_of_the_run(tmp_path, tone):
+    # the window, 1 us, holds whole periods of both tones
+    write_output(tmp_path, am(0.02, tone), (START, START + 1e-6), tone=tone)
+    result = call(sideband, tmp_path)
+    assert result["sideband_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.01)
+    assert result["vdd_sensitivity_db_per_v"] == pytest.approx(20 / math.log(10) * 0.02 / 0.01, rel=0.01)
+
+
+def test_tone_other_than_the_run_misses_sidebands(tmp_path):
+    write_output(tmp_path, am(0.02, 1e6), (START, START + 1e-6), tone=1e6)
+    (tmp_path / "tone.txt").write_text("2e6\n")
+    assert call(sideband, tmp_path)["sideband_dbc"] < -80
+
+
+@pytest.mark.parametrize("text", ["0\n", "1e7 2e7\n", "ten\n"])
+def test_garbled_tone_fails(tmp_path, text):
+    write_output(tmp_path, am(0.02))
+    (tmp_path / "tone.txt").write_text(text)
+    result = call(sideband, tmp_path)
+    assert result.code != 0 and not result.stdout and "tone.txt" in result.stderr
+
+
+@pytest.mark.parametrize("start, stop, frequency", [(10e-9, 310e-9, 10e6), (10e-9, 1.01e-6, 1e6), (10e-9, 310e-9, 50e6)])
+def test_whole_periods(start, stop, frequency):
+    sideband.require_whole_periods(start, stop, frequency)
+
+
+@pytest.mark.parametrize("start, stop, frequency, message", [
+    (10e-9, 110e-9, 1e6, "periods"),
+    (10e-9, 80e-9, 50e6, "periods"),
+    (10e-9, 310.2e-9, 10e6, "carrier cycles"),
+])
+def test_window_not_whole_periods(start, stop, frequency, message):
+    with pytest.raises(sideband.MeasureError, match=message):
+        sideband.require_whole_periods(start, stop, frequency)
+
+
+@pytest.mark.parametrize("missing", ["supply_tone.txt", "window.txt", "tone.txt"])
 def test_missing_file_fails(tmp_path, missing):
     write_output(tmp_path, am(0.02))
     (tmp_path / missing).unlink()
