@@ -29,9 +29,16 @@ XMsense vdd sensed tail vss sg13_lv_nmos w=8u l=1u ng=2
 XMref gate setpoint tail vss sg13_lv_nmos w=8u l=1u ng=2
 XRload vdd gate vss rhigh w=0.5u l=37u
 
-* bleed, about 150 uA while en is high
-* Below about 100 uA of load the loop loses phase margin, and stage 1 draws
-* nothing until vb1 is up, so the feed always carries the bleed.
+* bleed, about 0.9 mA while en is high
+* With only 150 uA of load the loop kept 30 to 43 degrees of margin, and
+* stage 1 draws nothing until vb1 is up, so the feed always carries the bleed.
 XRbleed vdd1 bleed_foot vss rppd w=1u l=3.4u
 XMbleed_switch bleed_foot en vss vss sg13_lv_nmos w=4u l=0.13u
+
+* holds for the nodes that en low leaves floating
+* With en low the pass device, the bleed and the reference's sink are all off,
+* so vdd1 (with the interstage primary) and the pair's tail would float, and
+* the operating point of an en-low deck does not converge at slow_cold.
+XRhold vdd1 vss vss rhigh w=0.5u l=74u
+XRtail_hold tail vss vss rhigh w=0.5u l=368u
 .ends

@@ -477,3 +477,90 @@ Failures met on the way:
   A bleed of about 0.9 mA to vss, switched by en, now keeps the pass device
   in regulation, and the margin there is 52 to 54 degrees (project row
   feed_light_phase_margin).
+
+Loop 2 slowed by the vb2 capacitance
+------------------------------------
+
+With 240 pF on vb2 behind a short Rgate2, all 260 pF of loop 2 sit on the
+ota2 output, and the loop bench read a crossover of 24 to 33 kHz at slow_hot
+and at ss, 85 C, 1.08 V with fast passives, against about 160 kHz before.
+The start-up bench at that crossing stopped with "the measure exit2_b found
+nothing", because vb2 had not come within 1% of its final value 18 us
+after en, and the 11 uA turn-on boost of ota2 slews 260 pF at only
+0.04 V/us. Rdeg in ota2 is now 30 um (Gm about five times higher) and the
+boost four times wider. The loop bench then read 130 to 440 kHz and 83 to
+91 degrees at the four corners and three crossings it was run at, and the
+start-up bench (``signoff sim benches/design.toml startup --corner
+slow_hot,slow_passives_fast --samples 0``) put vb2 within 1% 4.0 and
+8.3 us after the ramp and after en at both.
+
+Off current at the hot crossings
+--------------------------------
+
+The start-up bench reads the supply current of its en-late case from 11 to
+11.9 us. At ss, 85 C, 1.08 V with fast passives it read 15.6 uA, and at
+ff, 85 C 19.1 uA (1.08 V) and 22.9 uA (1.32 V). The same bench on commit
+fb5facd read 18.6 uA at ff, 85 C, 1.08 V, so the excess was there before
+the feed, and most of it is the rhigh divider that sets vref, which was
+left on so that vref would be ready at en. The divider's foot is now
+switched by en.
+
+Start-up bench run time
+-----------------------
+
+The start-up bench simulated both cases (en tied to vdd, en raised 2 us
+after the ramp) as two whole circuits on one supply in one deck. With the
+feed in place it took 4.8 min at typical without the MOS capacitors and
+about 16 min with them, against 36 s for Rfeed1 with the capacitors, at
+about 20 Newton iterations a time point, and in the first ``.ci/run`` with
+the feed the four corners of it held the sign-off run to 36 min. Holding
+vdd1 and the error pair's tail with resistors did not speed it up (the
+first 9 us still took 4.4 min at typical), nor did gear at the default
+reltol or the trapezoidal rule. The same bench on commit fb5facd did not
+finish within 30 min at ff, 85 C, 1.32 V either. Each case is now a deck of
+its own, startup.sp with en tied to vdd (the specification's row) and
+startup_late.sp with en late (its own row, and the off current), and the
+two took 25 s together at typical.
+
+The waveforms of the two-case deck also show the feed's slow gate. When
+stage 1 turns on during the ramp, or 2 us after it, its 12 mA drains the
+520 pF on vdd1 within tens of nanoseconds while the error pair slews the
+pass gate with its 10 uA tail alone, so vdd1 falls to between 0 and 0.24 V
+and recovers about 4 us later, with the stage-1 devices in triode
+meanwhile. This is DR31, which the burst mode must mend.
+
+Operating point with en low
+---------------------------
+
+In that ``.ci/run`` the model bench's enable deck failed at slow_cold: its
+operating point, with en low, "could not be simulated successfully". With
+en low the pass device, the bleed and the reference's sink are all off, so
+vdd1 with the interstage primary and the error pair's tail float. Each now
+has a hold to vss (200 kOhm and 1 MOhm of rhigh), which costs about 5 uA
+while en is high and nothing while it is low.
+
+Crossings after the supply feed
+-------------------------------
+
+``make crossings`` was run again with the feed, the stage-1 source wiring
+and the vb2 decoupling in place, on the extracted core. Its first set (the
+four crossings, every bench) was run before the ota2 and vref changes of
+the two entries above, and its loop and start-up benches were run again
+after them. Every row of the specification was met at the four crossings
+except supply_power, which the specification holds at typical only
+(57.8 mW at fast_hot_high). The worst figures: gain 14.81 dB and output
+1 dB point 6.59 dBm at slow_passives_fast, gain steps from 5.08 dB (the top
+step at fast_hot_low) to 6.14 dB, stage-1 drain peak 1.425 V at
+fast_passives_slow and stage-2 peak 2.34 V at fast_hot_high, isolation
+-62.4 dB, Rollett K 77 and delta 0.557 at fast_passives_slow, and the
+sideband -50.3 dBc at fast_passives_slow, so the stretch row holds there
+too. The loop bench after the ota2 change read phase margins of at least
+74 degrees (loop 1), 83 degrees (loop 2), 77 degrees (feed) and
+49 degrees (feed with stage 1 off).
+
+One project row is missed and listed here: ota1_headroom reads 40.3 mV at
+slow_passives_fast against 50 mV, 17 mV less than before the stage-1 source
+wiring was counted, because the common source drop lifts vb1 to 0.74 V and
+leaves the two PMOS of the output branch about 0.33 V. A lower stage-1
+return resistance in the drawing, or an ota1 output branch with one PMOS,
+would mend it.

@@ -54,8 +54,9 @@ TABLES = {
         ("loop", "pm3_light_deg", "phase margin, stage-1 feed loop with stage 1 off", "deg", 1),
         ("loop", "feed_headroom_mv", "feed headroom (Vds - Vdsat)", "mV", 0),
         ("loop", "vdd1_ratio", "stage-1 feed, vdd1 over vdd", "", 3),
-        ("startup", "ref_error_pct", "reference error 2 us after the ramp (worse case)", "%", 4),
-        ("startup", "off_current_ua", "supply current with en low, from the transient", "uA", 1),
+        ("startup", "ref_error_pct", "reference error 2 us after the ramp, en tied to vdd", "%", 4),
+        ("startup_late", "ref_error_pct", "reference error 2 us after a late en", "%", 4),
+        ("startup_late", "off_current_ua", "supply current with en low, from the transient", "uA", 1),
     ],
     "Model against the transistors": [
         ("model", "transistor_gain_code3_db", "transistors, S21 at code 3", "dB", 3),
