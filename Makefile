@@ -59,7 +59,7 @@ signoff:
 # specification's ranges, each in its own folder under build/
 .PHONY: supply_split crossings
 CROSSINGS := fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
-COUPLING := typ_k05,typ_k07,slow_hot_k05,slow_hot_k07,slow_cold_k05,slow_cold_k07,fast_cold_k05,fast_cold_k07
+COUPLING := typ_k05,typ_k07,slow_hot_k05,slow_hot_k07,slow_cold_k05,slow_cold_k07,fast_cold_k05,fast_cold_k07,typ,slow_hot,slow_cold,fast_cold
 
 supply_split: venv extract
 	signoff sim benches/design.toml supply_split --corner slow_cold --samples 0 --out build/supply_split
@@ -68,10 +68,12 @@ supply_split: venv extract
 # the second run goes whatever the first returns, and the recipe fails if either did
 crossings: venv extract
 	status=0; \
-	signoff sim benches/design.toml sparam compression supply_tone startup loop chain \
+	signoff sim benches/design.toml sparam compression supply_tone startup startup_late loop chain \
 		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings || status=1; \
 	signoff sim benches/design.toml sparam compression supply_tone \
 		--corner $(COUPLING) --samples 0 -j 3 --out build/crossings_k || status=1; \
+	python3 doc/k_table.py build/crossings_k build/crossings_k > build/k_table.rst \
+		&& cp build/k_table.rst doc/k_table.rst || status=1; \
 	exit $$status
 
 # the chip model at typical: its parameters for the logic bench, then the

@@ -13,7 +13,7 @@ down.
 
 Unless a line says otherwise, every figure here comes from the
 ``signoff run signoff/gisvane.toml`` that ``make test`` made in ``.ci/run``
-on a clean clone of commit 00cf087 (the sign-off run), with the core drawn, extracted and its
+on a clean clone of commit a2c9775 (the sign-off run), with the core drawn, extracted and its
 RF fingers joined, and the other blocks on their schematics. Figures marked
 *model* come from the real-number SystemVerilog model, and figures marked
 *schematic* from ``signoff sim signoff/gisvane.toml sparam noise model
@@ -46,50 +46,51 @@ code 0, stage 2 at code 3).
      - Worst corner
    * - Stage-1 gain
      - 8 dB
-     - 6.92 dB
-     - 5.70 dB (fast_cold)
+     - 6.56 dB
+     - 5.23 dB (fast_cold)
    * - Stage-2 gain
      - 11 dB
-     - 10.68 dB
-     - 8.81 dB (slow_cold)
+     - 10.60 dB
+     - 8.80 dB (slow_cold)
    * - Chain gain (limit 12 dB)
      - 19 dB
-     - 17.63 dB
-     - 16.69 dB (slow_hot)
+     - 17.18 dB
+     - 16.26 dB (slow_cold)
    * - Stage-1 current
      - 12 mA
-     - 11.71 mA
-     - 7.61 to 12.89 mA
+     - 11.34 mA
+     - 7.19 to 12.33 mA
    * - Stage-2 current
      - 16 mA
-     - 17.23 mA
-     - 10.91 to 19.12 mA
+     - 16.90 mA
+     - 10.88 to 18.48 mA
    * - Supply power (limit 44 mW, typical only)
      - 34 mW
-     - 35.2 mW
+     - 35.3 mW
      - typical only
    * - Stage-1 1 dB point referred to the output
      - 15 dBm or more
-     - 32.0 dBm
+     - 31.2 dBm
      - 28.6 dBm (slow_hot)
    * - Stage-2 output 1 dB point
      - 5.0 dBm, 3.5 dBm worst
-     - 7.91 dBm
-     - 5.86 dBm (slow_hot)
+     - 7.95 dBm
+     - 5.91 dBm (slow_hot)
    * - Chain output 1 dB point by the cascade formula
      - 4.6 dBm, 3.1 dBm worst
-     - 7.90 dBm
-     - 5.84 dBm (slow_hot)
+     - 7.93 dBm
+     - 5.89 dBm (slow_hot)
    * - Chain output 1 dB point, compression bench (limit 2 dBm)
      -
-     - 8.04 dBm
-     - 6.01 dBm (slow_hot)
+     - 8.10 dBm
+     - 6.07 dBm (slow_hot)
 
 The plan allocated 10 dB to stage 1 from its own gates, less 2 dB for Rt and
 Cc, which is the 8 dB above, and 2 x 3 mA. The first cut doubled the
 stage-1 current because the stage-2 gates are a lossy load (about 3.6 pF
 with 12.8 mS a side), so the allocation carries 12 mA and 34 mW. The chain
-lands 1.4 dB under its allocation at typical, 1.1 dB of it in stage 1.
+lands 1.8 dB under its allocation at typical, 1.4 dB of it in stage 1, where
+the stage-1 source wiring costs about 0.2 dB.
 
 The stage-2 point is fitted to the whole code-3 compression, so it carries
 the share of the stage-1 drains, whose swing is largest at code 3 (at
@@ -200,16 +201,16 @@ The tables below hold the extracted core at each corner (the model rows
 hold the model against the transistors of the same run), written by
 ``doc/results.py`` from the run folders of the sign-off run. The schematic
 column of the README holds the same benches with the core on its schematic,
-at typical. On the schematic at typical the model bench read 16.03 dB of
+at typical. On the schematic at typical the model bench read 15.86 dB of
 S21 at code 3 and a model error of 0.000 dB, and the noise bench
-read 8.69 dB at code 3.
+read 8.71 dB at code 3.
 
 .. include:: results.rst
 
 The isolation row also holds over the 30-sample mismatch run at typical,
-and so do the gain row and the three gain steps (README). The start-up bench
-reads the reference within 0.009 % of its final value 2 us after
-the supply ramp at every corner.
+and so do the gain row and the three gain steps (README). The start-up
+benches read the reference within 0.006 % of its final value 2 us after the
+supply ramp (en tied to vdd) and 2 us after a late en at every corner.
 
 Absolute maximum input
 ----------------------
@@ -218,7 +219,7 @@ The compression bench steps the input at code 3 and records the drain peaks
 of both stages. The absolute maximum input is the available input power at
 which the first drain reaches the drain-source maximum of its model card
 (1.5 V for the thin-oxide stage 1, 3.3 V for the thick-oxide stage 2). It
-is -4.7 dBm at typical and -5.8 dBm at the worst corner
+is -3.5 dBm at typical and -3.8 dBm at the worst corner
 (fast_cold). Up to the output
 1 dB point every drain stays inside its limit at every corner.
 
@@ -262,8 +263,8 @@ the stage-1 source wiring. Both drain paths are amplitude modulation in the
 same phase, so they add. The output tap's share is now mostly what the
 drain voltage does to stage 2 at a fixed current (design notes).
 
-The gain's sensitivity to vdd at 10 MHz, from the supply_tone bench of the
-sign-off run, and the larger sideband:
+The gain's sensitivity to vdd at 10 MHz and the larger sideband, from the
+supply_tone bench of the sign-off run (commit a2c9775):
 
 .. list-table::
    :header-rows: 1
@@ -271,12 +272,25 @@ sign-off run, and the larger sideband:
    * - Corner
      - Sensitivity (dB/V)
      - Sideband (dBc)
-@@SENS@@
+   * - typ
+     - 3.6
+     - -51.8
+   * - slow_hot
+     - 3.7
+     - -51.4
+   * - slow_cold
+     - 4.1
+     - -51.2
+   * - fast_cold
+     - 3.7
+     - -52.0
 
 The sensitivity depends on the tone frequency, since the feed's loop and
-the bias loops follow a slow supply. From ``make records`` at typical the
-transistors read -49.8 dBc at 1 MHz, -52.0 dBc at 10 MHz and -52.2 dBc at
-50 MHz, and the model -49.7, -51.6 and -53.3 dBc. The added capacitance is
+the bias loops follow a slow supply. From ``make records`` at typical
+(commit a2c9775) the transistors read -50.4 dBc at 1 MHz, -51.8 dBc at
+10 MHz and -52.2 dBc at 50 MHz, and the model -50.2, -51.7 and -53.3 dBc.
+Below about 1 MHz the loops follow the tone, and the model puts the sideband
+at -46.7 dBc for a 100 kHz tone. The added capacitance is
 0.04 mm2 of thin-oxide gate on vdd1, 0.016 mm2 on vb2 and 0.007 mm2 of MIM
 at the feed's set point. With en low the off pass device isolates vdd1 and
 vb2 sits at vss, so the gates' tunnelling current does not reach the off
@@ -298,28 +312,28 @@ Supply current
 --------------
 
 The supply current at code 3 is read from the operating point of the chain
-bench, and the supply power from its transient. Typical: 29.2 mA and
-35.2 mW, against the 44 mW of the specification. Over the corners the
-current runs from 18.7 to 32.3 mA. ``make crossings`` (second run,
-design notes) read 44.6 mA and 59.0 mW at ff, 85 C, 1.32 V, the highest of
-any case, 39.1 mA at ff, 85 C, 1.08 V, 35.8 mA at ss, 85 C, 1.08 V with fast
-passives and 25.4 mA at ff, -20 C, 1.32 V with slow passives. The
-specification holds the supply power at typical only.
+bench, and the supply power from its transient. Typical: 29.3 mA and
+35.3 mW, against the 44 mW of the specification. Over the corners the
+current runs from 18.9 to 32.1 mA. ``make crossings`` (design notes) read
+43.7 mA and 57.8 mW at ff, 85 C, 1.32 V, the highest of any case. The
+specification holds the supply power at typical only. The feed's bleed and
+holds take about 0.9 mA of it at typical.
 
-With en low the block draws 11.1 uA at typical (14.5 uA at most
-over the corners), almost all of it in the rhigh divider that sets vref.
-The divider stays on so that vref is ready when en rises.
+With en low the block draws 1.5 uA at typical and 2.2 uA at most over the
+corners (slow_hot), from the en-late start-up bench, with the divider that
+sets vref switched off. At ff, 85 C the pass device of the stage-1 feed
+leaks 15.9 uA at 1.08 V and 24.4 uA at 1.32 V (design notes).
 
 Turn-on
 -------
 
 The model bench raises en through 1 kOhm with a 1 ns edge while the supply
 is up and records the supply current. The two stages come up one after the
-other as each replica loop slews its 20 pF dominant capacitor. The current
-is within 1% of its final value 5.71 us after en at typical and
-9.92 us at the slowest corner (slow_cold). The model reproduces this
-with a delay and a first-order rise that pass 10% and 99% of the final
-current at the same times.
+other as each replica loop slews its dominant capacitor, and the stage-1
+feed follows. The current is within 1% of its final value 3.87 us after en
+at typical and 8.53 us at the slowest corner (slow_hot). The model
+reproduces this with a delay and a first-order rise that pass 10% and 99%
+of the final current at the same times.
 
 Chip model
 ----------
@@ -392,7 +406,8 @@ Long records
 ~~~~~~~~~~~~
 
 ``make records`` uses the model on the typical fit for what is too long for
-CI, and checks each curve at one transistor point. Its last run gave:
+CI, and checks each curve at one transistor point. Its run on commit a2c9775
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -403,25 +418,39 @@ CI, and checks each curve at one transistor point. Its last run gave:
      - Transistors
      - Error
    * - Output 1 dB point, code 3
-     - 7.91 dBm
-     - 8.00 dBm
-     - 0.09 dB
+     - 7.94 dBm
+     - 8.11 dBm
+     - 0.17 dB
    * - Output 1 dB point, code 0
-     - 7.91 dBm
-     - 8.97 dBm
-     - 1.06 dB
+     - 7.94 dBm
+     - 8.73 dBm
+     - 0.79 dB
+   * - Larger sideband at 1 MHz, 0 dBm out
+     - -50.2 dBc
+     - -50.4 dBc
+     - 0.2 dB
    * - Larger sideband at 10 MHz, 0 dBm out
-     - -46.2 dBc
-     - -45.8 dBc
-     - 0.4 dB
+     - -51.7 dBc
+     - -51.8 dBc
+     - 0.1 dB
+   * - Larger sideband at 50 MHz, 0 dBm out
+     - -53.3 dBc
+     - -52.2 dBc
+     - 1.1 dB
 
 The code-0 record misses by about 1 dB. At code 0 the stage-1 unit expands
 by up to 0.8 dB before it compresses (its gain rises with a gate swing of
 several hundred millivolts), which a Rapp stage cannot follow, and the
 stage-2 fit carries the stage-1 drain compression of code 3 into every
-code. The model's sidebands are flat from 100 kHz to 100 MHz (spread
-0.00 dB), because its supply sensitivity has no frequency dependence. The
-transistor bench is run at 10 MHz only. The model's AM-PM is weaker than the
+code. The model's supply term has two first-order sections, fitted at
+every corner, because the loops and the feed follow a slow supply and the
+decoupling holds vdd1 and vb2 against a fast one. Its sidebands then span
+7.1 dB from 100 kHz to 100 MHz. At 50 MHz the transistors' upper sideband is
+the larger one and the model's lower, which an envelope model without
+memory of the RF chain's response 50 MHz off the carrier does not follow;
+the amplitude and phase modulation depths agreed within 0.3 and 0.6 dB in
+the run that set up the fit.
+The model's AM-PM is weaker than the
 transistors'. At the code-3 1 dB point the transistors turn by 1.4 degrees
 at typical and 5.4 degrees at slow_cold, the model by 0.05 and 1.7 degrees,
 and at code 0 they turn by about 5 degrees near their 1 dB point at
@@ -486,7 +515,7 @@ dashed lines are the transistors' output 1 dB points at codes 3 and 0.
 .. image:: sidebands.png
 
 The larger supply-tone sideband of the model against tone frequency, with
-the transistor point at 10 MHz, from ``make records``.
+the transistor points at 1, 10 and 50 MHz, from ``make records``.
 
 .. image:: core_layout.png
 

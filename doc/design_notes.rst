@@ -501,9 +501,18 @@ The start-up bench reads the supply current of its en-late case from 11 to
 11.9 us. At ss, 85 C, 1.08 V with fast passives it read 15.6 uA, and at
 ff, 85 C 19.1 uA (1.08 V) and 22.9 uA (1.32 V). The same bench on commit
 fb5facd read 18.6 uA at ff, 85 C, 1.08 V, so the excess was there before
-the feed, and most of it is the rhigh divider that sets vref, which was
-left on so that vref would be ready at en. The divider's foot is now
-switched by en.
+the feed. At the sign-off corners most of it was the rhigh divider that sets
+vref, which was left on so that vref would be ready at en. The divider's
+foot is now switched by en, and the en-late bench reads 0.9 to 2.2 uA at the
+four corners. At the hot fast crossings the excess stays: after the change
+the same bench (``signoff sim benches/design.toml startup startup_late
+--corner fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
+--samples 0``) read 15.9 uA at ff, 85 C, 1.08 V and 24.4 uA at 1.32 V,
+against 2.3 and 1.5 uA at the other two crossings. That is the subthreshold
+current of the 12 mm pass device with its gate at vdd, which a thin-oxide
+device of this width carries at 85 C whatever its length for the same
+W/L. The off_current row is met at the four corners and missed at those two
+crossings, and is listed here.
 
 Start-up bench run time
 -----------------------
@@ -554,13 +563,72 @@ step at fast_hot_low) to 6.14 dB, stage-1 drain peak 1.425 V at
 fast_passives_slow and stage-2 peak 2.34 V at fast_hot_high, isolation
 -62.4 dB, Rollett K 77 and delta 0.557 at fast_passives_slow, and the
 sideband -50.3 dBc at fast_passives_slow, so the stretch row holds there
-too. The loop bench after the ota2 change read phase margins of at least
+too. The start-up benches after the last changes met both reference rows
+at the four crossings (at most 0.0073 %). The loop bench after the ota2
+change read phase margins of at least
 74 degrees (loop 1), 83 degrees (loop 2), 77 degrees (feed) and
 49 degrees (feed with stage 1 off).
 
-One project row is missed and listed here: ota1_headroom reads 40.3 mV at
+Two project rows are missed at crossings and listed. off_current reads
+15.9 and 24.4 uA at the two ff, 85 C crossings (entry above). ota1_headroom
+reads 40.3 mV at
 slow_passives_fast against 50 mV, 17 mV less than before the stage-1 source
 wiring was counted, because the common source drop lifts vb1 to 0.74 V and
 leaves the two PMOS of the output branch about 0.33 V. A lower stage-1
 return resistance in the drawing, or an ota1 output branch with one PMOS,
 would mend it.
+
+Model figure on data outside the fit
+------------------------------------
+
+The model's code-3 gain error read 0.000 dB at every corner because the
+chain and the cascade of its two halves are one small-signal circuit. The
+model bench now also runs the whole circuit at the far end of the supply
+range (1.32 V for a corner at 1.08 V, 1.08 V for one at 1.32 V, and both
+ends at typical) and compares the model's gain there, carried from the
+corner's fit through its supply term, with the transistors' S21
+(model_cross_supply, at most 0.5 dB). In the ``.ci/run`` of commit a2c9775
+it read 0.006 to 0.052 dB, the largest at fast_cold. The supply term is
+linear in magnitude, so in dB it flattens at high supply the way the
+transistors do. In a model bench run at slow_cold before the feed, the
+transistors rose from 16.87 dB at 1.08 V to 19.25 dB at 1.32 V, 9.9 dB/V on
+average against 11.1 dB/V at 1.08 V, so a term linear in dB/V fitted over the
+same 20 mV steps would have read about 0.28 dB high there.
+
+The supply runs at the far ends fell back to a transient operating point at
+typical, and the model bench stopped. Its decks now carry ``.options
+rshunt=1e12``, which moves the figures by about 1e-9.
+
+The supply term against tone frequency
+--------------------------------------
+
+With the feed and the vb2 decoupling, the gain's sensitivity to vdd is
+8.2 dB/V at typical for a static supply but 3.6 dB/V at 10 MHz. The model's
+supply term is now s(f) = s_hf + s_1 / (1 + j f / f_1) + s_2 / (1 + j f / f_2)
+for magnitude and phase, with s the static sensitivity as before. The model
+bench fits it at every corner from an AC run of vdd to vdd1, vb1 and vb2 and
+from .sp runs with each of those nodes stepped and held
+(benches/model_supply.sp). One section missed the sidebands of the per-node
+data by up to 2.5 dB, two stay within 1.1 dB at typical (corners at
+158 kHz and 7.3 MHz) and 1.5 dB at slow_cold.
+
+Coupling range
+--------------
+
+k of both transformers is a corner parameter, xfmr_k, which
+circuits/gisvane.spice sets to 0.6 at the top level. ngspice keeps the last
+.param of a name and signoff repeats a corner's params after the deck, so a
+corner's value wins in a deck bench. The model bench includes the kit's
+header before the top, so the netlist's 0.6 would win there, and only deck
+benches run at the k corners. The run behind the datasheet's table by k
+(``signoff sim benches/design.toml sparam compression supply_tone --corner``
+with the eight k corners and the four sign-off corners, ``--samples 0``, the
+second half of ``make crossings``, into build/crossings_k) met every gain,
+compression, stability and sideband limit at both ends and every corner.
+The worst figures at k = 0.5 were 14.33 dB of gain and 5.09 dBm of output
+1 dB point (slow_cold), at k = 0.7 the stage-1 drain peak of 1.406 V
+(fast_cold), and the sideband read -51.2 dBc or lower everywhere. The code-3
+peak moves with k, from +61.9 MHz at k = 0.5 to -76.6 MHz at k = 0.7 at
+typical, and the in-band ripple at code 3 rises to 1.26 dB (slow_cold,
+k = 0.5). The tank_centring row holds at k = 0.6 and typical only, so these
+peak offsets are printed, not judged.

@@ -72,9 +72,12 @@ def sideband_plot(folder, output):
     values = records(folder)
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     axes.semilogx(table[:, 0], np.maximum(table[:, 1], table[:, 2]), "o-", label="model, typ")
-    axes.semilogx([10e6], [values["transistor_sideband_10mhz_dbc"]], "s", color="black",
+    tones = (1, 10, 50)
+    axes.semilogx([tone * 1e6 for tone in tones],
+                  [values[f"transistor_sideband_{tone}mhz_dbc"] for tone in tones], "s", color="black",
                   label="transistors, typ")
     axes.axhline(-40, color="red", linewidth=0.8, label="limit")
+    axes.axhline(-50, color="red", linewidth=0.8, linestyle=":", label="stretch")
     axes.set_xlabel("tone frequency (Hz)")
     axes.set_ylabel("larger sideband (dBc)")
     axes.set_title("10 mV on vdd, 0 dBm out, code 3", fontsize=10)

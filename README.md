@@ -74,58 +74,81 @@ doc/design_notes.rst.
 ## Results
 
 The schematic column comes from
-`signoff sim signoff/gisvane.toml sparam compression supply_tone startup loop chain --corner typ --samples 0 --schematic`
-(and, for the S11, S22, noise and model rows, `signoff sim signoff/gisvane.toml sparam noise model --corner typ --samples 0 --schematic`)
-(core on its schematic netlist, with the wiring resistance). The extracted
+`signoff sim signoff/gisvane.toml sparam compression supply_tone startup startup_late loop chain noise model --corner typ --samples 0 --schematic`
+(core on its schematic netlist, with the port wiring resistance but not the
+inner stage-1 wiring, which only the extraction carries). The extracted
 columns come from the `signoff run signoff/gisvane.toml` that `make test`
-made in `.ci/run` on a clean clone of commit 00cf087, over the four corners (typ, slow_hot,
-slow_cold, fast_cold), with the core drawn, extracted and its fingers
-joined, and every other block on its schematic; signoff labels these rows
-"on the schematic" because the other blocks have no layout. The tanks are
-tuned for the extracted core, so the schematic column reads 95 MHz high.
+made in `.ci/run` on a clean clone of commit a2c9775, over the four corners
+(typ, slow_hot, slow_cold, fast_cold), with the core drawn, extracted and
+its fingers joined, and every other block on its schematic; signoff labels
+these rows "on the schematic" because the other blocks have no layout. The
+tanks are tuned for the extracted core, so the schematic column reads high
+in frequency.
 
 | Bench | Figure | Schematic, typ | Extracted core, typ | Extracted core, worst (corner) | Limit |
 |---|---|---|---|---|---|
-| sparam | S21 at 2.44 GHz, code 3 | 16.03 dB | 17.63 dB | 16.69 dB (slow_hot) | at least 12 dB |
-| sparam | S21 over 30 mismatch samples | | | 16.95 dB (typ) | at least 12 dB |
-| sparam | highest S12, 2.4 to 2.5 GHz, every code | -70.1 dB | -72.0 dB | -59.1 dB (slow_hot) | -30 dB or better |
-| sparam | highest S12 over 30 mismatch samples | | | -71.6 dB (typ) | -30 dB or better |
-| sparam | lowest Rollett K, 0.1 to 10 GHz | 491 | 370 | 79 (slow_cold) | above 1 |
-| sparam | highest delta, 0.1 to 10 GHz | 0.46 | 0.53 | 0.56 (slow_hot) | below 1 |
-| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 6.33, 6.20, 6.17 dB | 5.82, 5.90, 6.02 dB | typical only | 5 to 7 dB |
-| sparam | gain steps over 30 mismatch samples | | | 5.64 to 6.04, 5.78 to 6.03, 5.92 to 6.10 dB (typ) | 5 to 7 dB |
-| sparam | code-3 peak less 2.44 GHz | +95.1 MHz | -4.5 MHz | typical only | within 40 MHz |
+| sparam | S21 at 2.44 GHz, code 3 | 15.86 dB | 17.18 dB | 16.26 dB (slow_cold) | at least 12 dB |
+| sparam | S21 over 30 mismatch samples | | | 16.43 dB (typ) | at least 12 dB |
+| sparam | highest S12, 2.4 to 2.5 GHz, every code | -70.4 dB | -72.2 dB | -59.0 dB (slow_hot) | -30 dB or better |
+| sparam | highest S12 over 30 mismatch samples | | | -72.0 dB (typ) | -30 dB or better |
+| sparam | lowest Rollett K, 0.1 to 10 GHz | 564 | 426 | 91 (slow_hot) | above 1 |
+| sparam | highest delta, 0.1 to 10 GHz | 0.46 | 0.52 | 0.55 (slow_hot) | below 1 |
+| sparam | gain steps, code 3 to 2, 2 to 1, 1 to 0 | 6.29, 6.19, 6.16 dB | 5.65, 5.82, 5.98 dB | typical only | 5 to 7 dB |
+| sparam | gain steps over 30 mismatch samples | | | 5.57 to 5.83, 5.75 to 5.93, 5.90 to 6.05 dB (typ) | 5 to 7 dB |
+| sparam | code-3 peak less 2.44 GHz | +95.6 MHz | -7.7 MHz | typical only | within 40 MHz |
 | sparam | stage-2 common-mode damping ratio | 1 (no resonance) | 1 | 1 | at least 0.2 |
-| compression | output 1 dB compression point | 7.81 dBm | 8.04 dBm | 6.01 dBm (slow_hot) | at least 2 dBm |
-| compression | stage-1 drain peak up to the 1 dB point | 1.291 V | 1.313 V | 1.424 V (fast_cold) | at most 1.5 V |
-| compression | stage-2 drain peak up to the 1 dB point | 2.063 V | 2.077 V | 2.379 V (fast_cold) | at most 3.3 V |
-| compression | available input at which the first device reaches its maximum | -3.6 dBm | -4.7 dBm | -5.8 dBm (fast_cold) | printed |
-| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -47.1 dBc | -45.8 dBc | -43.9 dBc (slow_cold) | -40 dBc or lower |
-| supply_tone | gain sensitivity to vdd | 6.7 dB/V | 8.2 dB/V | 10.1 dB/V (slow_cold) | printed |
-| chain | gain at 2.44 GHz, whole circuit, code 3 | 16.03 dB | 17.60 dB | 16.68 dB (slow_hot) | at least 12 dB |
-| chain | supply power, code 3 | 35.1 mW | 35.2 mW | typical only | at most 44 mW |
-| loop | phase margin, loop 1 | 72.6 deg | 72.6 deg | 69.0 deg (fast_cold) | at least 45 deg |
-| loop | phase margin, loop 2 | 82.3 deg | 82.4 deg | 81.1 deg (fast_cold) | at least 45 deg |
-| loop | OTA headroom (Vds - Vdsat), ota1 | 107 mV | 107 mV | 64 mV (slow_hot) | at least 50 mV |
-| loop | OTA headroom (Vds - Vdsat), ota2 | 179 mV | 179 mV | 57 mV (slow_cold) | at least 50 mV |
-| startup | reference error 2 us after the supply ramp, en early and en late | 0.0077 % | 0.0076 % | 0.0087 % (slow_cold) | at most 1 % |
-| sparam | S11 and S22 at 2.44 GHz, code 3 | -17.1, -20.5 dB | -16.5, -20.6 dB | -15.9, -13.6 dB (fast_cold) | printed |
-| noise | noise figure estimate at 2.44 GHz, code 3 | 8.69 dB | 8.79 dB | 9.40 dB (slow_hot) | printed |
+| compression | output 1 dB compression point | 7.90 dBm | 8.10 dBm | 6.07 dBm (slow_hot) | at least 2 dBm |
+| compression | stage-1 drain peak up to the 1 dB point | 1.262 V | 1.282 V | 1.356 V (fast_cold) | at most 1.5 V |
+| compression | stage-2 drain peak up to the 1 dB point | 2.071 V | 2.083 V | 2.382 V (fast_cold) | at most 3.3 V |
+| compression | available input at which the first device reaches its maximum | -2.8 dBm | -3.5 dBm | -3.8 dBm (fast_cold) | printed |
+| supply_tone | larger sideband, 10 mV at 10 MHz on vdd, 0 dBm out | -53.5 dBc | -51.8 dBc | -51.2 dBc (slow_cold) | -40 dBc or lower (stretch -50 dBc) |
+| supply_tone | gain sensitivity to vdd at 10 MHz | 2.5 dB/V | 3.6 dB/V | 4.1 dB/V (slow_cold) | printed |
+| chain | gain at 2.44 GHz, whole circuit, code 3 | 15.85 dB | 17.15 dB | 16.24 dB (slow_cold) | at least 12 dB |
+| chain | supply power, code 3 | 35.6 mW | 35.3 mW | typical only | at most 44 mW |
+| loop | phase margin, loop 1 | 71.1 deg | 74.8 deg | 71.8 deg (fast_cold) | at least 45 deg |
+| loop | phase margin, loop 2 | 89.4 deg | 89.4 deg | 89.1 deg (slow_cold) | at least 45 deg |
+| loop | phase margin, stage-1 feed loop | 77.7 deg | 78.3 deg | 75.9 deg (fast_cold) | at least 45 deg |
+| loop | phase margin, stage-1 feed loop with stage 1 off | 53.7 deg | 53.7 deg | 52.1 deg (slow_cold) | at least 45 deg |
+| loop | OTA headroom (Vds - Vdsat), ota1 | 92 mV | 92 mV | 57 mV (slow_hot) | at least 50 mV |
+| loop | OTA headroom (Vds - Vdsat), ota2 | 182 mV | 182 mV | 59 mV (slow_cold) | at least 50 mV |
+| loop | feed headroom (Vds - Vdsat) | 144 mV | 145 mV | 87 mV (slow_hot) | at least 50 mV |
+| loop | vdd1 over vdd | 0.736 | 0.736 | 0.716 (slow_cold) | 0.70 to 0.78 |
+| startup | reference error 2 us after the supply ramp, en tied to vdd | 0.0004 % | 0.0004 % | 0.0043 % (slow_hot) | at most 1 % |
+| startup_late | reference error 2 us after en, en raised 2 us after the ramp | 0.0061 % | 0.0059 % | 0.0059 % (typ) | at most 1 % |
+| startup_late | supply current with en low, from the transient | 1.5 uA | 1.5 uA | 2.2 uA (slow_hot) | at most 15 uA |
+| sparam | S11 and S22 at 2.44 GHz, code 3 | -17.0, -20.1 dB | -16.5, -20.8 dB | -15.8, -14.0 dB (fast_cold) | printed |
+| noise | noise figure estimate at 2.44 GHz, code 3 | 8.71 dB | 9.03 dB | 9.60 dB (slow_hot) | printed |
 | model | model gain against the transistors' S21, code 3 | 0.000 dB | 0.000 dB | 0.000 dB (every corner) | at most 0.5 dB |
-| model | model output at the transistors' code-0 1 dB input, error | 1.10 dB | 0.43 dB | 1.25 dB (slow_cold) | printed |
-| model | supply current within 1% of final after en | 5.65 us | 5.71 us | 9.92 us (slow_cold) | printed |
-| model | supply current with en low | 11.1 uA | 11.1 uA | 14.5 uA (fast_cold) | printed |
+| model | model gain at the far end of the supply range against the transistors there, code 3 | 0.021 dB | 0.006 dB | 0.052 dB (fast_cold) | at most 0.5 dB |
+| model | model output at the transistors' code-0 1 dB input, error | 1.08 dB | 0.32 dB | 1.08 dB (slow_cold) | printed |
+| model | supply current within 1% of final after en | 3.86 us | 3.87 us | 8.53 us (slow_hot) | printed |
 | logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test (decoder RTL and the model fitted at typ, no transistors) | | 0, 0 | no corners | 0 and 0 |
 | logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations (routed decoder, kit cells) | | 11.046 ns, 0.703 ns, 0 | no corners | at least 0, at least 0, 0 |
 
 On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
-the highest S12 is -92.9 dB at typical and -55.6 dB at slow_hot, against
--30 dB; the same sparam runs read 22.5 dB of gain and a top step of
-5.09 dB at typical (4.82 dB at slow_hot). The stretch sideband row
-(-50 dBc) is missed at every corner, and the stretch isolation row (-40 dB)
-is met at every corner. `make crossings` runs the benches at four
-crossings of the specification's ranges beyond the corners; its results
-are in doc/design_notes.rst.
+the highest S12 is -93.3 dB at typical and -55.5 dB at slow_hot, against
+-30 dB; the same sparam runs read 22.2 dB of gain and a top step of
+5.04 dB at typical (4.82 dB at slow_hot). Both stretch rows are met at every
+corner: the sideband at -51.2 dBc or lower and the isolation at -59.0 dB or
+better.
+
+The sideband is met mostly by the stage-1 feed. The split bench
+(`make supply_split`, slow_cold, extracted core) read the stage-1 feed at
+-63.2 dBc and the output tap at -51.9 dBc, against -51.4 and -48.9 dBc with
+Rfeed1 on commit fb5facd. The gain's sensitivity to vdd now depends on the
+tone frequency, since the loops follow a slow supply: from the model bench
+of the same run it is 8.2 dB/V at typical and 11.2 dB/V at slow_cold for a
+static supply, against 3.6 and 4.1 dB/V at 10 MHz.
+
+`make crossings` runs the benches at four crossings of the specification's
+ranges beyond the corners, and the sparam, compression and supply-tone
+benches at every corner with both transformers at k = 0.5 and at k = 0.7.
+Every limit of the specification holds there but the supply power at
+ff, 85 C, 1.32 V, which the specification holds at typical only. Two project
+rows miss at crossings: ota1's headroom (40 mV at ss, 85 C, 1.08 V with fast
+passives) and the off current at ff, 85 C (15.9 uA at 1.08 V, 24.4 uA at
+1.32 V, the pass device's leakage). The results are in doc/design_notes.rst, and the
+table by k is in the datasheet.
 
 The datasheet (doc/datasheet.rst) opens with the error budget and holds
 every figure per corner, the chip model and its records, and the curves.
