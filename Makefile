@@ -22,7 +22,10 @@ $(VENV)/.installed: requirements.txt
 pytest:
 	python3 -m pytest tests -q
 
-# decoder testbench in Icarus, and the committed netlist against a fresh synthesis
+# decoder testbench in Icarus, and the committed netlists against a fresh
+# synthesis, the control netlist then run on the kit's cell models in the control bench
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/gain_ctrl_tb tests/cases/gain_ctrl_tb.sv rtl/gain_ctrl.sv
@@ -30,7 +33,13 @@ logic:
 
 netlist:
 	yosys -q -c scripts/gain_ctrl.tcl
-	git diff --exit-code circuits/gain_ctrl.spice
+	git diff --exit-code circuits/gain_ctrl.spice circuits/control.spice
+	iverilog -g2012 -DGATE_LEVEL -o build/control/gate_tb tests/cases/sequencer_tb.sv build/control/control.v \
+		-l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > build/control/gate_build.log 2>&1 \
+		|| { cat build/control/gate_build.log; exit 1; }
+	vvp -n build/control/gate_tb > build/control/gate_tb.log
+	tail -n 1 build/control/gate_tb.log
+	grep -q -x "checks [0-9]* failed 0" build/control/gate_tb.log
 
 # core layout and its wiring netlist, and the picture of it
 .PHONY: layout extract layout_picture

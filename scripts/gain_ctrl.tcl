@@ -1,4 +1,4 @@
-# Synthesis of gain_ctrl to IHP SG13G2 standard cells, run with yosys -c from anywhere
+# Synthesis of gain_ctrl and of the control top to IHP SG13G2 standard cells, run with yosys -c from anywhere
 yosys -import
 
 if {![info exists ::env(PDK_ROOT)]} {
@@ -7,31 +7,52 @@ if {![info exists ::env(PDK_ROOT)]} {
 cd [file dirname [file dirname [file normalize [info script]]]]
 set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty $cells/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set work build/gain_ctrl
-file mkdir $work
 
-# read
-read_liberty -lib $liberty
-read_slang rtl/gain_ctrl.sv --top gain_ctrl
+proc synthesise {top sources sequential} {
+    global cells liberty
+    set work build/$top
+    file mkdir $work
+    design -reset
 
-# map
-synth -top gain_ctrl -flatten
-dfflibmap -liberty $liberty
-abc -liberty $liberty -dont_use sg13g2_dlygate* -dont_use sg13g2_sighold -dont_use sg13g2_antennanp
-opt_clean -purge
+    # read
+    read_liberty -lib $liberty
+    read_slang {*}$sources --top $top
 
-# Outputs that equal an input (grp_on0, bias_en) need a buffer of their own,
-# because a bare connection leaves no cell to drive the pin. bias_en gets a buf_2
-# since it runs to three blocks.
-insbuf -buf sg13g2_buf_2 A X w:bias_en
-insbuf -buf sg13g2_buf_1 A X
+    # map
+    synth -top $top -flatten
+    dfflibmap -liberty $liberty
+    abc -liberty $liberty -dont_use sg13g2_dlygate* -dont_use sg13g2_sighold -dont_use sg13g2_antennanp
+    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+    opt_clean -purge
 
-# checks
-check -assert
-select -assert-none {t:$*} {t:*dff*} {t:*dl*}
-tee -o $work/stat.txt stat -liberty $liberty
+    # Outputs that equal an input (grp_on0, bias_en) or another output (park
+    # and lite) need a buffer of their own, because a bare connection leaves no
+    # cell to drive the pin. bias_en gets a buf_2 since it runs to three blocks.
+    insbuf -buf sg13g2_buf_2 A X w:bias_en
+    insbuf -buf sg13g2_buf_1 A X
+    opt_clean -purge
 
-# netlist, with pins placed by name in the kit's order
-write_verilog -noattr $work/gain_ctrl.v
-write_json $work/gain_ctrl.json
-exec python3 scripts/gain_ctrl_spice.py $work/gain_ctrl.json $cells/spice/sg13g2_stdcell.spice circuits/gain_ctrl.spice >@ stdout 2>@ stderr
+    # checks
+    # The only latch allowed is the one inside the clock gate cell, and every
+    # flip-flop is the kit's reset flop (the gated clock and its reset are
+    # checked on the netlist by the SPICE writer).
+    check -assert
+    select -assert-none {t:$*}
+    select -assert-none t:sg13g2_dl*
+    if {$sequential} {
+        select -assert-count 1 t:sg13g2_lgcp_1
+        select -assert-none t:sg13g2_*df* t:sg13g2_dfrbpq_1 %d
+    } else {
+        select -assert-none t:sg13g2_*df* t:sg13g2_lgcp*
+    }
+    tee -o $work/stat.txt stat -liberty $liberty
+
+    # netlist, with pins placed by name in the kit's order
+    write_verilog -noattr $work/$top.v
+    write_json $work/$top.json
+    exec python3 scripts/gain_ctrl_spice.py $top $work/$top.json $cells/spice/sg13g2_stdcell.spice \
+        circuits/$top.spice >@ stdout 2>@ stderr
+}
+
+synthesise gain_ctrl {rtl/gain_ctrl.sv} 0
+synthesise control {rtl/control.sv rtl/sequencer.sv rtl/gain_ctrl.sv} 1

@@ -1,23 +1,46 @@
 #!/usr/bin/env python3
-"""Write circuits/gain_ctrl.spice from the Yosys JSON netlist of gain_ctrl."""
+"""Write circuits/TOP.spice from the Yosys JSON netlist of gain_ctrl or control."""
 
 import json
 import sys
 
-TOP = "gain_ctrl"
-PORTS = [
-    "en", "gain1", "gain0",
-    "grp_on3", "grp_on2", "grp_on1", "grp_on0",
-    "grp_off3", "grp_off2", "grp_off1", "grp_off0",
-    "bias_en", "vdd", "vss",
-]
+# pins in the order of the .subckt line, buses from their top bit down
+PORTS = {
+    "gain_ctrl": [
+        "en", "gain1", "gain0",
+        "grp_on3", "grp_on2", "grp_on1", "grp_on0",
+        "grp_off3", "grp_off2", "grp_off1", "grp_off0",
+        "bias_en", "vdd", "vss",
+    ],
+    "control": [
+        "en", "gain1", "gain0", "burst", "tx", "clk",
+        "grp_on3", "grp_on2", "grp_on1", "grp_on0",
+        "grp_off3", "grp_off2", "grp_off1", "grp_off0",
+        "keep_on3", "keep_on2", "keep_on1", "keep_on0",
+        "keep_off3", "keep_off2", "keep_off1", "keep_off0",
+        "bias_en", "park", "lite", "fol_en", "hand_in", "hand_out",
+        "ramp4", "ramp3", "ramp2", "ramp1", "ramp0", "vdd", "vss",
+    ],
+}
+SOURCES = {
+    "gain_ctrl": "rtl/gain_ctrl.sv",
+    "control": "rtl/control.sv, rtl/sequencer.sv and rtl/gain_ctrl.sv",
+}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
-HEADER = """\
-* GENERATED FILE, do not edit by hand.
-* Written by scripts/gain_ctrl.tcl (Yosys, then scripts/gain_ctrl_spice.py) from rtl/gain_ctrl.sv.
-* Regenerate with: TMPDIR=/tmp yosys -q -c scripts/gain_ctrl.tcl
-* IHP SG13G2 standard cells, defined by the kit's sg13g2_stdcell.spice
-"""
+CLOCK_GATE = "sg13g2_lgcp_1"
+FLOP = "sg13g2_dfrbpq_1"
+
+
+def header(top):
+    lines = [
+        "* GENERATED FILE, do not edit by hand.",
+        f"* Written by scripts/gain_ctrl.tcl (Yosys, then scripts/gain_ctrl_spice.py) from {SOURCES[top]}.",
+        "* Regenerate with: TMPDIR=/tmp yosys -q -c scripts/gain_ctrl.tcl",
+        "* IHP SG13G2 standard cells, defined by the kit's sg13g2_stdcell.spice",
+    ]
+    if top == "control":
+        lines.append("* Pin order is fixed: inputs, outputs with buses from the top bit down, vdd, vss")
+    return "\n".join(lines) + "\n"
 
 
 def fail(message):
@@ -36,7 +59,7 @@ def kit_pins(path):
     return pins
 
 
-def port_nets(module):
+def port_nets(module, ports):
     names = {}
     inputs = set()
     for port, info in module["ports"].items():
@@ -51,24 +74,40 @@ def port_nets(module):
             names[bit] = port if len(bits) == 1 else f"{port}{index}"
             if info["direction"] == "input":
                 inputs.add(bit)
-    expected = [port for port in PORTS if port not in SUPPLIES.values()]
+    expected = [port for port in ports if port not in SUPPLIES.values()]
     if sorted(names.values()) != sorted(expected):
         fail(f"ports {sorted(names.values())} differ from {sorted(expected)}")
     return names, inputs
 
 
+def check_clocks(top, cells, nets):
+    """Every flop runs on the gated clock, and the gate on the clk pin."""
+    gates = [connections for _, kind, connections in cells if kind == CLOCK_GATE]
+    flops = [connections for _, kind, connections in cells if kind == FLOP]
+    if top == "gain_ctrl":
+        return
+    if len(gates) != 1:
+        fail(f"{len(gates)} clock gates, want one")
+    if nets[gates[0]["CLK"][0]] != "clk":
+        fail(f"the clock gate runs on {nets[gates[0]['CLK'][0]]}, not clk")
+    gated = gates[0]["GCLK"][0]
+    for connections in flops:
+        if connections["CLK"][0] != gated:
+            fail(f"a flop runs on {nets[connections['CLK'][0]]}, not the gated clock")
+
+
 def main():
-    if len(sys.argv) != 4:
-        fail("usage: gain_ctrl_spice.py NETLIST.json KIT.spice OUT.spice")
-    json_path, kit_path, out_path = sys.argv[1:]
+    if len(sys.argv) != 5 or sys.argv[1] not in PORTS:
+        fail(f"usage: gain_ctrl_spice.py {{{','.join(PORTS)}}} NETLIST.json KIT.spice OUT.spice")
+    top, json_path, kit_path, out_path = sys.argv[1:]
 
     with open(json_path) as handle:
         modules = json.load(handle)["modules"]
-    if TOP not in modules:
-        fail(f"module {TOP} not in {json_path}")
-    module = modules[TOP]
+    if top not in modules:
+        fail(f"module {top} not in {json_path}")
+    module = modules[top]
     pins = kit_pins(kit_path)
-    nets, inputs = port_nets(module)
+    nets, inputs = port_nets(module, PORTS[top])
     port_outputs = set(nets) - inputs
 
     # cells against the kit pins, each named after the net it drives
@@ -108,13 +147,15 @@ def main():
         if bit not in port_outputs and bit not in loads:
             fail(f"net {name} has no load")
 
+    check_clocks(top, cells, nets)
+
     # Pins go in the kit's .subckt order by name, because write_spice would
     # list them in Liberty order, which need not match the kit SPICE.
-    lines = [HEADER, f".subckt {TOP} {' '.join(PORTS)}"]
+    lines = [header(top), f".subckt {top} {' '.join(PORTS[top])}"]
     for driven, kind, connections in sorted(cells):
         order = [SUPPLIES.get(pin) or nets[connections[pin][0]] for pin in pins[kind]]
         lines.append(f"x{driven} {' '.join(order)} {kind}")
-    lines.append(f".ends {TOP}\n")
+    lines.append(f".ends {top}\n")
     with open(out_path, "w") as out:
         out.write("\n".join(lines))
     print(f"gain_ctrl_spice: {len(cells)} cells written to {out_path}")

@@ -1,4 +1,4 @@
-// Power-up check of gain_ctrl and the model with en low and undriven gain pins
+// Power-up check of gain_ctrl, the control top and the model with en low and undriven pins
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -10,6 +10,19 @@ module reset_tb;
   real        loose_re, loose_im;
   logic [1:0] loose_code;
   logic       loose_active, loose_settled;
+
+  // the control top and its flip-flops, every input but en unknown
+  logic       burst, tx, clk;
+  logic [3:0] top_grp_on, top_grp_off, keep_on, keep_off;
+  logic       top_bias_en, park, lite, fol_en, hand_in, hand_out;
+  logic [4:0] ramp;
+
+  control logic_top (
+    .en(en), .gain1(gain1), .gain0(gain0), .burst(burst), .tx(tx), .clk(clk),
+    .grp_on(top_grp_on), .grp_off(top_grp_off), .keep_on(keep_on), .keep_off(keep_off),
+    .bias_en(top_bias_en), .park(park), .lite(lite), .fol_en(fol_en),
+    .hand_in(hand_in), .hand_out(hand_out), .ramp(ramp)
+  );
 
   logic levels [2] = '{1'bx, 1'bz};
   int unknowns = 0;
@@ -42,6 +55,14 @@ module reset_tb;
     note((^grp_on) === 1'bx, $sformatf("%s: grp_on=%b", when, grp_on));
     note((^grp_off) === 1'bx, $sformatf("%s: grp_off=%b", when, grp_off));
     note((^bias_en) === 1'bx, $sformatf("%s: bias_en=%b", when, bias_en));
+    note((^{top_grp_on, top_grp_off, keep_on, keep_off}) === 1'bx,
+         $sformatf("%s: control groups %b %b keepers %b %b", when, top_grp_on, top_grp_off, keep_on, keep_off));
+    note((^{top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp}) === 1'bx,
+         $sformatf("%s: control bias_en=%b park=%b lite=%b fol_en=%b hand=%b%b ramp=%b", when,
+                   top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp));
+    note((^{logic_top.reset_n, logic_top.burst_sequencer.state, logic_top.burst_sequencer.groups,
+            logic_top.burst_sequencer.ramp, logic_top.burst_sequencer.live}) === 1'bx,
+         $sformatf("%s: sequencer flip-flops unknown", when));
     count_model(when, code, active, settled, out_re, out_im);
     count_model({when, ", groups ", $sformatf("%b", loose_groups)},
                 loose_code, loose_active, loose_settled, loose_re, loose_im);
@@ -56,6 +77,9 @@ module reset_tb;
       foreach (levels[low]) begin
         gain1 = levels[high];
         gain0 = levels[low];
+        burst = levels[low];
+        tx = levels[high];
+        clk = levels[low];
         loose_groups = {levels[high], levels[low], levels[low], levels[high]};
         in_re = 0.1;
         vdd = 1.2;
@@ -63,9 +87,27 @@ module reset_tb;
         count($sformatf("gain1=%b gain0=%b", gain1, gain0));
       end
 
-    // nothing may start while en stays low
+    // nothing may start while en stays low, with clk running in either mode
     #1000;
     count("1 us later");
+    foreach (levels[mode]) begin
+      burst = levels[mode];
+      repeat (16) begin
+        clk = 1'b1;
+        #31.25;
+        clk = 1'b0;
+        #31.25;
+      end
+      count($sformatf("clk running, burst=%b", burst));
+    end
+    burst = 1'b1;
+    repeat (16) begin
+      clk = 1'b1;
+      #31.25;
+      clk = 1'b0;
+      #31.25;
+    end
+    count("clk running, burst=1");
 
     $display("unknowns %0d", unknowns);
     $finish(0);
