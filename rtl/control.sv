@@ -22,7 +22,8 @@ module control #(
   output logic       fol_en,
   output logic       hand_in,
   output logic       hand_out,
-  output logic [4:0] ramp
+  output logic [4:0] ramp,
+  output logic       ready
 );
 
   logic       run, gated_clk, reset_n;
@@ -61,6 +62,8 @@ module control #(
   );
 
   // outputs
+  // The feed keeps its standby bleed through the whole burst, because a bleed
+  // stepped back at the ramp's first edge would move vdd1 by tens of mV in one clk.
   // In burst mode en also acts on the outputs directly, so they reach their
   // en-low values at once and not one reset delay later. The mode select is
   // burst alone, which keeps it still across en edges.
@@ -69,10 +72,11 @@ module control #(
   assign grp_off  = ~grp_on;
   assign keep_off = ~keep_on;
   assign park     = run & ~live;
-  assign lite     = run & ~live;
+  assign lite     = run;
   assign fol_en   = run & live;
   assign hand_in  = ~run | ramp_hand_in;
   assign hand_out = ~run | ramp_hand_out;
   assign ramp     = run ? ramp_code : 5'd0;
+  assign ready    = run & state[1];
 
 endmodule

@@ -19,7 +19,7 @@ PORTS = {
         "keep_on3", "keep_on2", "keep_on1", "keep_on0",
         "keep_off3", "keep_off2", "keep_off1", "keep_off0",
         "bias_en", "park", "lite", "fol_en", "hand_in", "hand_out",
-        "ramp4", "ramp3", "ramp2", "ramp1", "ramp0", "vdd", "vss",
+        "ramp4", "ramp3", "ramp2", "ramp1", "ramp0", "ready", "vdd", "vss",
     ],
 }
 SOURCES = {

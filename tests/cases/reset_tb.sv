@@ -14,14 +14,14 @@ module reset_tb;
   // the control top and its flip-flops, every input but en unknown
   logic       burst, tx, clk;
   logic [3:0] top_grp_on, top_grp_off, keep_on, keep_off;
-  logic       top_bias_en, park, lite, fol_en, hand_in, hand_out;
+  logic       top_bias_en, park, lite, fol_en, hand_in, hand_out, top_ready;
   logic [4:0] ramp;
 
   control logic_top (
     .en(en), .gain1(gain1), .gain0(gain0), .burst(burst), .tx(tx), .clk(clk),
     .grp_on(top_grp_on), .grp_off(top_grp_off), .keep_on(keep_on), .keep_off(keep_off),
     .bias_en(top_bias_en), .park(park), .lite(lite), .fol_en(fol_en),
-    .hand_in(hand_in), .hand_out(hand_out), .ramp(ramp)
+    .hand_in(hand_in), .hand_out(hand_out), .ramp(ramp), .ready(top_ready)
   );
 
   logic levels [2] = '{1'bx, 1'bz};
@@ -57,9 +57,9 @@ module reset_tb;
     note((^bias_en) === 1'bx, $sformatf("%s: bias_en=%b", when, bias_en));
     note((^{top_grp_on, top_grp_off, keep_on, keep_off}) === 1'bx,
          $sformatf("%s: control groups %b %b keepers %b %b", when, top_grp_on, top_grp_off, keep_on, keep_off));
-    note((^{top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp}) === 1'bx,
-         $sformatf("%s: control bias_en=%b park=%b lite=%b fol_en=%b hand=%b%b ramp=%b", when,
-                   top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp));
+    note((^{top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp, top_ready}) === 1'bx,
+         $sformatf("%s: control bias_en=%b park=%b lite=%b fol_en=%b hand=%b%b ramp=%b ready=%b", when,
+                   top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp, top_ready));
     note((^{logic_top.reset_n, logic_top.burst_sequencer.state, logic_top.burst_sequencer.groups,
             logic_top.burst_sequencer.ramp, logic_top.burst_sequencer.live}) === 1'bx,
          $sformatf("%s: sequencer flip-flops unknown", when));

@@ -29,14 +29,14 @@ module sequencer_tb;
 
   logic       en, gain1, gain0, burst, tx, clk = 1'b0;
   logic [3:0] grp_on, grp_off, keep_on, keep_off;
-  logic       bias_en, park, lite, fol_en, hand_in, hand_out;
+  logic       bias_en, park, lite, fol_en, hand_in, hand_out, ready;
   logic [4:0] ramp;
 
   control dut (
     .en(en), .gain1(gain1), .gain0(gain0), .burst(burst), .tx(tx), .clk(clk),
     .grp_on(grp_on), .grp_off(grp_off), .keep_on(keep_on), .keep_off(keep_off),
     .bias_en(bias_en), .park(park), .lite(lite), .fol_en(fol_en),
-    .hand_in(hand_in), .hand_out(hand_out), .ramp(ramp)
+    .hand_in(hand_in), .hand_out(hand_out), .ramp(ramp), .ready(ready)
   );
 
   int  checks = 0;
@@ -61,7 +61,7 @@ module sequencer_tb;
     want.groups   = 4'((1 << level) - 1);
     want.keepers  = live ? ~want.groups : 4'b0000;
     want.park     = !live;
-    want.lite     = !live;
+    want.lite     = 1'b1;
     want.fol_en   = live;
     want.hand_in  = ready_in;
     want.hand_out = ready_out;
@@ -125,6 +125,8 @@ module sequencer_tb;
   endtask
 
   task automatic check_state(input logic [2:0] want, input string when);
+    check(ready === (en && burst && want != OFF && want != WARM),
+          $sformatf("%s: ready %b in state %b", when, ready, want));
 `ifndef GATE_LEVEL
     check(dut.burst_sequencer.state === want,
           $sformatf("%s: state %b, want %b", when, dut.burst_sequencer.state, want));
@@ -190,7 +192,7 @@ module sequencer_tb;
     end else begin
       now = observed();
       live = now.fol_en;
-      check(now.park === !live && now.lite === !live && now.keepers === (live ? ~now.groups : 4'b0000),
+      check(now.park === !live && now.lite === 1'b1 && now.keepers === (live ? ~now.groups : 4'b0000),
             $sformatf("park, lite, fol_en and keepers disagree: %s", show(now)));
       check(now.groups == 4'b0000 || now.groups == 4'b0001 || now.groups == 4'b0011
             || now.groups == 4'b0111 || now.groups == 4'b1111,
