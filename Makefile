@@ -33,7 +33,14 @@ logic:
 
 netlist:
 	yosys -q -c scripts/gain_ctrl.tcl
-	git diff --exit-code circuits/gain_ctrl.spice circuits/control.spice
+	git diff --exit-code circuits/gain_ctrl.spice circuits/control.spice circuits/control_static.spice
+	iverilog -g2012 -o build/control_static/view_tb tests/cases/control_static_tb.sv rtl/control.sv \
+		rtl/sequencer.sv rtl/gain_ctrl.sv build/control_static/control_static.v \
+		-l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > build/control_static/view_build.log 2>&1 \
+		|| { cat build/control_static/view_build.log; exit 1; }
+	vvp -n build/control_static/view_tb > build/control_static/view_tb.log
+	tail -n 1 build/control_static/view_tb.log
+	grep -q -x "checks 32 failed 0" build/control_static/view_tb.log
 	iverilog -g2012 -DGATE_LEVEL -o build/control/gate_tb tests/cases/sequencer_tb.sv build/control/control.v \
 		-l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > build/control/gate_build.log 2>&1 \
 		|| { cat build/control/gate_build.log; exit 1; }

@@ -56,3 +56,25 @@ proc synthesise {top sources sequential} {
 
 synthesise gain_ctrl {rtl/gain_ctrl.sv} 0
 synthesise control {rtl/control.sv rtl/sequencer.sv rtl/gain_ctrl.sv} 1
+
+# static view: the same top with burst tied low, for the benches of the static
+# mode. The sequencer's 2300 transistors made each of those benches about six
+# times slower while doing nothing there, since no flip-flop lies in the path of
+# a static output.
+file mkdir build/control_static
+set wrapper [open build/control_static/control_static.sv w]
+puts $wrapper {module control_static (
+  input  logic en, gain1, gain0, burst, tx, clk,
+  output logic [3:0] grp_on, grp_off, keep_on, keep_off,
+  output logic bias_en, park, lite, fol_en, hand_in, hand_out,
+  output logic [4:0] ramp,
+  output logic ready
+);
+  control logic_top (
+    .en, .gain1, .gain0, .burst(1'b0), .tx(1'b0), .clk(1'b0),
+    .grp_on, .grp_off, .keep_on, .keep_off, .bias_en, .park, .lite, .fol_en,
+    .hand_in, .hand_out, .ramp, .ready
+  );
+endmodule}
+close $wrapper
+synthesise control_static {build/control_static/control_static.sv rtl/control.sv rtl/sequencer.sv rtl/gain_ctrl.sv} 0

@@ -22,11 +22,16 @@ PORTS = {
         "ramp4", "ramp3", "ramp2", "ramp1", "ramp0", "ready", "vdd", "vss",
     ],
 }
+PORTS["control_static"] = PORTS["control"]
 SOURCES = {
+    "control_static": "rtl/control.sv with burst tied low (wrapper in the script)",
     "gain_ctrl": "rtl/gain_ctrl.sv",
     "control": "rtl/control.sv, rtl/sequencer.sv and rtl/gain_ctrl.sv",
 }
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+# inputs that a view leaves without load, since it ties their function off
+UNUSED = {"control_static": {"burst", "tx", "clk"}}
 CLOCK_GATE = "sg13g2_lgcp_1"
 FLOP = "sg13g2_dfrbpq_1"
 
@@ -84,7 +89,9 @@ def check_clocks(top, cells, nets):
     """Every flop runs on the gated clock, and the gate on the clk pin."""
     gates = [connections for _, kind, connections in cells if kind == CLOCK_GATE]
     flops = [connections for _, kind, connections in cells if kind == FLOP]
-    if top == "gain_ctrl":
+    if top != "control":
+        if gates or flops:
+            fail(f"{top} holds a clock gate or flops")
         return
     if len(gates) != 1:
         fail(f"{len(gates)} clock gates, want one")
@@ -144,7 +151,7 @@ def main():
     for bit, name in nets.items():
         if bit not in inputs and bit not in drivers:
             fail(f"net {name} has no driver cell")
-        if bit not in port_outputs and bit not in loads:
+        if bit not in port_outputs and bit not in loads and name not in UNUSED.get(top, ()):
             fail(f"net {name} has no load")
 
     check_clocks(top, cells, nets)
