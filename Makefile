@@ -5,12 +5,12 @@ SIGNOFF := signoff/gisvane.toml
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: chain test venv pytest logic netlist signoff
+.PHONY: chain test venv pytest logic netlist cosim signoff
 
 chain: venv
 	signoff sim $(SIGNOFF) chain --corner typ --samples 0
 
-test: venv extract pytest logic netlist signoff
+test: venv extract pytest logic netlist cosim signoff
 
 venv: $(VENV)/.installed
 
@@ -47,6 +47,15 @@ netlist:
 	vvp -n build/control/gate_tb > build/control/gate_tb.log
 	tail -n 1 build/control/gate_tb.log
 	grep -q -x "checks [0-9]* failed 0" build/control/gate_tb.log
+
+# the synthesised control netlist on the kit's cell models, compiled for ngspice's
+# d_cosim (Icarus), which the burst bench runs beside the analog circuit
+cosim:
+	test -f build/control/control.v || yosys -q -c scripts/gain_ctrl.tcl
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/control -s control_cosim benches/control_cosim.v build/control/control.v \
+		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v > build/cosim/build.log 2>&1 \
+		|| { cat build/cosim/build.log; exit 1; }
 
 # core layout and its wiring netlist, and the picture of it
 .PHONY: layout extract layout_picture

@@ -35,7 +35,7 @@ Rsrc_n src_n in_n 50
 Rpa out_p out_n 100
 Cpa out_p out_n 200f
 
-X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
+X1 in_p in_n out_p out_n en gain1 gain0 0 0 0 vdd 0 gisvane_static
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ Rs_p in_p 0 50
 Rs_n in_n 0 50
 Rpa out_p out_n 100
 Cpa out_p out_n 200f
-X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
+X1 in_p in_n out_p out_n en gain1 gain0 0 0 0 vdd 0 gisvane_static
 
 .control
 * a failed operating point must abort, not fall back to a transient

@@ -19,7 +19,7 @@ Vg0 gain0 0 {vdd}
 V1 in_p in_n dc 0 ac 1 portnum 1 z0 100
 V2 out_p out_n dc 0 ac 1 portnum 2 z0 100
 Cpa out_p out_n 200f
-X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
+X1 in_p in_n out_p out_n en gain1 gain0 0 0 0 vdd 0 gisvane_static
 
 * The same circuit split at the stage-2 gates, with a port on each side. The
 * two sides stay joined at dc through 1 H, so the bias does not move.
@@ -28,7 +28,7 @@ V4 sg2_p sg2_n dc 0 ac 1 portnum 4 z0 100
 V5 sg2c_p sg2c_n dc 0 ac 1 portnum 5 z0 100
 V6 sout_p sout_n dc 0 ac 1 portnum 6 z0 100
 Cspa sout_p sout_n 200f
-X2 sin_p sin_n sout_p sout_n en gain1 gain0 vdd 0 sg2_p sg2_n sg2c_p sg2c_n gisvane_split
+X2 sin_p sin_n sout_p sout_n en gain1 gain0 0 0 0 vdd 0 sg2_p sg2_n sg2c_p sg2c_n gisvane_static_split
 
 .control
 set wr_singlescale

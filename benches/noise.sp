@@ -18,7 +18,7 @@ Cpa out_p out_n 200f
 
 .include $ROOT/circuits/gisvane.spice
 .include $ROOT/circuits/core_wiring.spice
-X1 in_p in_n out_p out_n en gain1 gain0 vdd 0 gisvane
+X1 in_p in_n out_p out_n en gain1 gain0 0 0 0 vdd 0 gisvane_static
 
 .control
 set sqrnoise

@@ -14,7 +14,7 @@ Rs_p in_p 0 50
 Rs_n in_n 0 50
 Rpa out_p out_n 100
 Cpa out_p out_n 200f
-X1 in_p in_n out_p out_n en vdd vdd vdd 0 gisvane
+X1 in_p in_n out_p out_n en vdd vdd 0 0 0 vdd 0 gisvane_static
 
 * started state of the beta multiplier
 .nodeset v(x1.xbias.xref.ngate)=0.4 v(x1.xbias.xref.pgate)=0.75

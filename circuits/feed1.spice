@@ -1,6 +1,6 @@
 * Gisvane stage-1 drain feed: PMOS current source with a slow loop on vdd1
 
-.subckt feed1 vdd vdd1 sense en tail vss
+.subckt feed1 vdd vdd1 sense en tail vss lite ffwd
 
 * pass device
 * Held in saturation by its 0.3 V drop, with its gate tied to vdd at 10 MHz
@@ -41,4 +41,7 @@ XMbleed_switch bleed_foot en vss vss sg13_lv_nmos w=4u l=0.13u
 * the operating point of an en-low deck does not converge at slow_cold.
 XRhold vdd1 vss vss rhigh w=0.5u l=74u
 XRtail_hold tail vss vss rhigh w=0.5u l=368u
+* ramp feed-forward input, a replica of the pass device that the ramp's
+* current copy pulls on
+XMreplica ffwd ffwd vdd vdd sg13_lv_pmos w=120u l=1u ng=12
 .ends

@@ -3,7 +3,7 @@
 from waveform import MeasureError
 
 SIGNAL = "gisvane_signal"
-TOP = "gisvane"
+TOP = "gisvane_static"
 GATES = ("g2_p", "g2_n")
 CORE_SIDE = ("g2c_p", "g2c_n")
 
@@ -37,7 +37,7 @@ def subcircuit(lines, name):
 
 
 def split(text):
-    """Subcircuits gisvane_signal_split and gisvane_split: the top with the
+    """Subcircuits gisvane_signal_split and gisvane_static_split: the top with the
     core's stage-2 gates on their own nets, joined to the interstage at dc by
     1 H, and both sides as extra ports (g2_p g2_n g2c_p g2c_n)."""
     lines = logical_lines(text)

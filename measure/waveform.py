@@ -95,8 +95,10 @@ def read_settings(path, keys):
     return settings
 
 
-def read_wrdata(path, columns):
-    """Time and columns of a transient wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns, repeats=False):
+    """Time and columns of a transient wrdata file written with wr_singlescale and wr_vecnames.
+    With repeats, a row whose time prints equal to the one before replaces it: a mixed-signal
+    run takes steps shorter than the ten digits that wrdata prints."""
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise MeasureError(f"{path}: empty file")
@@ -120,6 +122,8 @@ def read_wrdata(path, columns):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
+    if repeats:
+        data = data[np.concatenate([np.diff(data[:, 0]) != 0, [True]])]
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return data[:, 0], [data[:, column] for column in range(1, columns)]

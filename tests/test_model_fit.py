@@ -203,7 +203,7 @@ def test_read_ports_garbled(tmp_path):
 # split top
 
 TOP = """* top
-.subckt gisvane in_p in_n out_p out_n en gain1 gain0 vdd vss
+.subckt gisvane_static in_p in_n out_p out_n en gain1 gain0 vdd vss
 Xsignal in_p in_n out_p out_n en gain1 gain0 bias_en vdd vss gisvane_signal
 Xbias bias_en vdd vss gisvane_bias
 .ends
@@ -220,7 +220,7 @@ def test_split_moves_only_the_core_gates():
     assert "Xcore in_p in_n d1_p d1_n g2c_p g2c_n d2_p d2_n vss core_wiring" in text
     assert "Xt1 d1_p d1_n vdd g2_p g2_n ct2 xfmr l1=6.5n" in text
     assert "Lsplit_p g2_p g2c_p 1" in text
-    assert ".subckt gisvane_split in_p in_n out_p out_n en gain1 gain0 vdd vss g2_p g2_n g2c_p g2c_n" in text
+    assert ".subckt gisvane_static_split in_p in_n out_p out_n en gain1 gain0 vdd vss g2_p g2_n g2c_p g2c_n" in text
     assert "Xsignal in_p in_n out_p out_n en gain1 gain0 bias_en vdd vss g2_p g2_n g2c_p g2c_n gisvane_signal_split" in text
 
 
