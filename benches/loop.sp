@@ -8,6 +8,10 @@ Ven en 0 {vdd}
 Vg1 gain1 0 {vdd}
 Vg0 gain0 0 {vdd}
 
+* the feed's mode pins, low as in the static mode until the standby case
+Vlite feed_lite 0 dc 0
+Vlive feed_live 0 dc 0
+
 * 100 Ohm differential source and the PA input
 Rs_p in_p 0 50
 Rs_n in_n 0 50
@@ -21,7 +25,7 @@ Cpa out_p out_n 200f
 Xlogic en gain1 gain0 0 0 0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + bias_en park lite fol_en hand_in hand_out ramp4 ramp3 ramp2 ramp1 ramp0 ready vdd 0 control_static
-Xsig in_p in_n out_p out_n bias_en lite grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
+Xsig in_p in_n out_p out_n bias_en feed_lite feed_lite feed_live grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + vb1c vb2 ct2b vbk ffwd rep1 rep2 vdd1 sense3 feed_tail vdd vdd vdd 0 gisvane_signal
 Xb bias_en rep1 rep2 inp1 inp2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd 0 fol_en hand_in hand_out park
@@ -54,6 +58,10 @@ let feed_pass = abs(@n.xsig.xfeed1.xmpass.nsg13_lv_pmos[vds]) - abs(@n.xsig.xfee
 let feed_pair = abs(@n.xsig.xfeed1.xmref.nsg13_lv_nmos[vds]) - abs(@n.xsig.xfeed1.xmref.nsg13_lv_nmos[vdss])
 let feed_headroom_mv = 1000 * min(feed_pass, feed_pair)
 let vdd1_ratio = v(vdd1) / v(vdd)
+let vdd1_full = v(vdd1)
+let vdd_v = v(vdd)
+set vdd1_full = $&vdd1_full
+set vdd_value = $&vdd_v
 echo "feed_headroom_mv = $&feed_headroom_mv"
 echo "vdd1_ratio = $&vdd1_ratio"
 set headroom1 = $&headroom1_mv
@@ -119,6 +127,24 @@ meas ac ugf4 when gain4_db=0 fall=1
 meas ac phase4 find phase4_deg when gain4_db=0 fall=1
 let pm4_deg = 180 + phase4
 echo "pm3_light_deg = $&pm4_deg"
+
+* standby: stage 1 still drawing nothing, the feed in its standby setting
+alter vbreak3 acmag = 0
+alter vlite dc = $vdd_value
+op
+let standby_pass_ma = 1000 * abs(@n.xsig.xfeed1.xmpass.nsg13_lv_pmos[ids])
+let vdd1_shift_mv = 1000 * abs(v(vdd1) - $vdd1_full)
+echo "feed_standby_pass_ma = $&standby_pass_ma"
+echo "vdd1_shift_mv = $&vdd1_shift_mv"
+alter vbreak3 acmag = 1
+ac dec 40 1 1g
+let loop5 = -v(vdd1) / v(sense3)
+let gain5_db = db(loop5)
+let phase5_deg = 180 / pi * cph(loop5)
+meas ac ugf5 when gain5_db=0 fall=1
+meas ac phase5 find phase5_deg when gain5_db=0 fall=1
+let pm5_deg = 180 + phase5
+echo "pm3_standby_deg = $&pm5_deg"
 
 echo "pm1_deg = $pm1"
 echo "pm2_deg = $pm2"

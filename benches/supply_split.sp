@@ -29,7 +29,7 @@ Cpa out_p out_n 200f
 Xlogic en gain1 gain0 0 0 0 grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + bias_en park lite fol_en hand_in hand_out ramp4 ramp3 ramp2 ramp1 ramp0 ready vdd 0 control_static
-Xsig in_p in_n out_p out_n bias_en lite grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
+Xsig in_p in_n out_p out_n bias_en lite ready fol_en grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + vb1c vb2 ct2b vbk ffwd rep1 rep2 vdd1 vdd1 feed_tail vdd vdd_s1 vdd_s2 0 gisvane_signal
 Xb bias_en rep1 rep2 rep1 rep2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd 0 fol_en hand_in hand_out park

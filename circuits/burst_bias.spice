@@ -116,26 +116,21 @@ XCfolk folk_out vss cap_cmim w=36u l=36u
 * vb1c: vb1 in the static mode and while the followers are off, else the step follower
 * Loop 1 closes through this switch and the capacitance on vb1c, so its pmos
 * has its well on vb1 and is wide. With the well on vdd it lost 6 degrees of
-* loop-1 margin in the static mode.
-XMs1_n vb1c step_b vb1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+* loop-1 margin in the static mode. It has no nmos half, whose gate would sit
+* at vdd in the static mode and couple the supply onto vb1c.
 XMs1_p vb1c step vb1 vb1 sg13_lv_pmos w=32u l=0.13u ng=8
 XMf1_n vb1c step fol1_out vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMf1_p vb1c step_b fol1_out vb1c sg13_lv_pmos w=32u l=0.13u ng=8
 
 * vbk: kmux until hand_out, then vb1c
-* The vb1c switch passes the stepped groups' gate charge, which the keepers
-* hand to vbk, so it is about 10 Ohm.
+* The vb1c switch passes the stepped groups' gate charge, so it is wide. It is
+* a pmos alone, gate low in the static mode, and has no dummies: every gate
+* held at vdd beside vb1c couples the supply tone onto stage 1's bias, and
+* with these and the keepers' charge capacitors the 10 MHz sideband read
+* -46.6 dBc at slow_cold against -50.7 dBc without them.
 XMkf_n vbk ho_slow_b kmux vss sg13_lv_nmos w=4u l=0.13u
 XMkf_p vbk ho_slow kmux vdd sg13_lv_pmos w=8u l=0.13u
-XMkc_n vbk ho_slow vb1c vss sg13_lv_nmos w=100u l=0.13u ng=10
 XMkc_p vbk ho_slow_b vb1c vb1c sg13_lv_pmos w=400u l=0.13u ng=40
-
-* half-size dummies take back the wide switch's channel charge, which
-* otherwise stepped vb1 by 13 mV at hand_out
-XMkd_n1 vbk ho_slow_b vbk vss sg13_lv_nmos w=50u l=0.13u ng=5
-XMkd_n2 vb1c ho_slow_b vb1c vss sg13_lv_nmos w=50u l=0.13u ng=5
-XMkd_p1 vbk ho_slow vbk vb1c sg13_lv_pmos w=200u l=0.13u ng=20
-XMkd_p2 vb1c ho_slow vb1c vb1c sg13_lv_pmos w=200u l=0.13u ng=20
 
 * ct2b, the far end of Rd
 * The 20 pF keeps Rd's far end at ground above 1 GHz in every state, so the
@@ -144,18 +139,20 @@ XMkd_p2 vb1c ho_slow vb1c vb1c sg13_lv_pmos w=200u l=0.13u ng=20
 * The stage-2 follower drives it through 1 kOhm, which keeps the 20 pF and
 * the stage-2 gates out of the follower's own loop.
 XCct2b ct2b vss cap_cmim w=116u l=116u
-XMb2s_p ct2b b2_off vb2 vdd sg13_lv_pmos w=1500u l=0.13u ng=150
+XMb2s_p ct2b b2_off vb2 vb2 sg13_lv_pmos w=1500u l=0.13u ng=150
 XMb2s_n ct2b b2_on vb2 vss sg13_lv_nmos w=200u l=0.13u ng=20
 
-* dummies as for vbk, without which ct2b stepped 19 mV at hand_out
-XMb2d_p1 ct2b b2_on ct2b vdd sg13_lv_pmos w=750u l=0.13u ng=75
-XMb2d_p2 vb2 b2_on vb2 vdd sg13_lv_pmos w=750u l=0.13u ng=75
+* dummies, without which ct2b stepped 19 mV at hand_out
+* The pmos wells here sit on vb2, since a well on vdd couples the supply onto
+* vb2 through some pF of junction.
+XMb2d_p1 ct2b b2_on ct2b vb2 sg13_lv_pmos w=750u l=0.13u ng=75
+XMb2d_p2 vb2 b2_on vb2 vb2 sg13_lv_pmos w=750u l=0.13u ng=75
 XMb2d_n1 ct2b b2_off ct2b vss sg13_lv_nmos w=100u l=0.13u ng=10
 XMb2d_n2 vb2 b2_off vb2 vss sg13_lv_nmos w=100u l=0.13u ng=10
 
 * stage-2 follower and park
 XRiso fol2_out fol2_iso vss rppd w=0.5u l=2u
 XMf2s_n ct2b f2_on fol2_iso vss sg13_lv_nmos w=20u l=0.13u ng=4
-XMf2s_p ct2b f2_off fol2_iso vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMf2s_p ct2b f2_off fol2_iso vb2 sg13_lv_pmos w=40u l=0.13u ng=8
 XMpark ct2b park vss vss sg13_lv_nmos w=100u l=0.13u ng=10
 .ends

@@ -10,7 +10,7 @@
 Xlogic en gain1 gain0 burst tx clk grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + bias_en park lite fol_en hand_in hand_out ramp4 ramp3 ramp2 ramp1 ramp0 ready vdd vss control
-Xsignal in_p in_n out_p out_n bias_en lite grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
+Xsignal in_p in_n out_p out_n bias_en lite ready fol_en grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + vb1c vb2 ct2b vbk ffwd rep1 rep2 vdd1 vdd1 feed_tail vdd vdd vdd vss gisvane_signal
 Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd burst fol_en hand_in hand_out park
@@ -24,7 +24,7 @@ Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd burst fol
 Xlogic en gain1 gain0 burst tx clk grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + bias_en park lite fol_en hand_in hand_out ramp4 ramp3 ramp2 ramp1 ramp0 ready vdd vss control_static
-Xsignal in_p in_n out_p out_n bias_en lite grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
+Xsignal in_p in_n out_p out_n bias_en lite ready fol_en grp_on3 grp_on2 grp_on1 grp_on0 grp_off3 grp_off2 grp_off1 grp_off0
 + keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0
 + vb1c vb2 ct2b vbk ffwd rep1 rep2 vdd1 vdd1 feed_tail vdd vdd vdd vss gisvane_signal
 Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd burst fol_en hand_in hand_out park
@@ -34,7 +34,7 @@ Xbias bias_en rep1 rep2 rep1 rep2 vb1 vb2 vb1c ct2b vbk feed_tail ffwd burst fol
 * signal path: terminations, both pairs, keepers, transformers and decoupling
 * The two centre-tap feeds have their own supply pins (vdd_s1, vdd_s2), which the
 * top joins to vdd, so that a bench can put the supply tone on one path alone.
-.subckt gisvane_signal in_p in_n out_p out_n bias_en lite grp_on3 grp_on2 grp_on1 grp_on0
+.subckt gisvane_signal in_p in_n out_p out_n bias_en lite ready fol_en grp_on3 grp_on2 grp_on1 grp_on0
 + grp_off3 grp_off2 grp_off1 grp_off0 keep_on3 keep_on2 keep_on1 keep_on0
 + keep_off3 keep_off2 keep_off1 keep_off0 vb1c vb2 ct2b vbk ffwd rep1 rep2
 + vdd1 feed_sense feed_tail vdd vdd_s1 vdd_s2 vss
@@ -52,7 +52,7 @@ Xcore in_p in_n d1_p d1_n g2_p g2_n d2_p d2_n vb1c vb2 rep1 rep2
 * The thin-oxide drains must stay under 1.5 V up to the 1 dB point, so the
 * centre tap is held at 0.75 vdd, which holds the peak under 1.5 V at ff,
 * -20 C, 1.32 V.
-Xfeed1 vdd_s1 vdd1 feed_sense bias_en feed_tail vss lite ffwd feed1
+Xfeed1 vdd_s1 vdd1 feed_sense bias_en feed_tail vss lite ready fol_en ffwd feed1
 XCdec1 vdd1 vss cap_cmim w=116u l=116u
 
 * vdd1 decoupling, about 500 pF of thin-oxide gate

@@ -5,7 +5,7 @@
 * on over several ns. The keeper's gate is discharged through rfade to match,
 * and the swap leaves little charge on vdd1. It turns on through the switch
 * alone, because the units' gates are grounded at once.
-.subckt keeper_group vdd1 vb on off vss w=40u ng=40 rfade=470u sw=1u cinj=13.4u rinj=46u
+.subckt keeper_group vdd1 vb on off vss w=40u ng=40 rfade=470u sw=1u
 XMk vdd1 gate vss vss sg13_lv_nmos w={w} l=0.18u ng={ng}
 
 * series switch, pmos well on vb as in the core units
@@ -15,27 +15,14 @@ XMs_p vb off gate vb sg13_lv_pmos w={sw} l=0.13u
 * shunt switch and fade resistor hold the keeper off while its group is on
 XRfade gate fade vss rhigh w=0.5u l={rfade}
 XMg fade off vss vss sg13_lv_nmos w=2u l=0.13u
-
-* gate charge for the group's units
-* The units take their gate charge from vb1c through 20 kOhm as the keeper turns
-* off. cinj hands the same charge to vb through the same time constant, so the
-* follower behind vb1c does not have to. It is returned slowly when the keeper
-* comes back on, through the long pull-down. The switch is fed from off, not
-* from vdd1, because vdd1 moves with the stage-1 current and fed back through
-* cinj it took 6 degrees of loop-1 margin. Its well sits on its drain, so that
-* neither junction conducts while cinj is slowly returned.
-XMinj_p inj_top on off inj_top sg13_lv_pmos w=2u l=0.13u
-XRinj inj_top inj vss rppd w=0.5u l={rinj}
-XMinj_n inj on vss vss sg13_lv_nmos w=0.15u l=10u
-XCinj vb inj cap_cmim w={cinj} l={cinj}
 .ends
 
 * Each keeper has the width of both sides of its group (20 um a unit side) and
 * sits at the interstage centre tap, where there is no swing, so the current
 * through the stage-1 feed, and the drains' dc level, hold at every code.
 .subckt keeper vdd1 vbk keep_on3 keep_on2 keep_on1 keep_on0 keep_off3 keep_off2 keep_off1 keep_off0 vss
-XK0 vdd1 vbk keep_on0 keep_off0 vss keeper_group w=40u ng=40 rfade=472u sw=1u cinj=13.4u rinj=46u
-XK1 vdd1 vbk keep_on1 keep_off1 vss keeper_group w=40u ng=40 rfade=472u sw=1u cinj=13.4u rinj=46u
-XK2 vdd1 vbk keep_on2 keep_off2 vss keeper_group w=80u ng=80 rfade=236u sw=2u cinj=18.9u rinj=22u
-XK3 vdd1 vbk keep_on3 keep_off3 vss keeper_group w=160u ng=160 rfade=118u sw=4u cinj=26.7u rinj=10u
+XK0 vdd1 vbk keep_on0 keep_off0 vss keeper_group w=40u ng=40 rfade=472u sw=1u
+XK1 vdd1 vbk keep_on1 keep_off1 vss keeper_group w=40u ng=40 rfade=472u sw=1u
+XK2 vdd1 vbk keep_on2 keep_off2 vss keeper_group w=80u ng=80 rfade=236u sw=2u
+XK3 vdd1 vbk keep_on3 keep_off3 vss keeper_group w=160u ng=160 rfade=118u sw=4u
 .ends

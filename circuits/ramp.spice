@@ -31,8 +31,8 @@ XK4 vdd vss pline ramp4 gatek ramp_bit n=17
 XD2 gate2 gate2 vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 XDk gatek gatek vss vss sg13_lv_nmos w=2u l=0.18u ng=2
 
-* feed-forward to the stage-1 feed, 1/100 of the keepers' 320 um
-XMffwd ffwd gatek vss vss sg13_lv_nmos w=3.2u l=0.18u ng=2
+* feed-forward to the stage-1 feed, 1/50 of the keepers' 320 um
+XMffwd ffwd gatek vss vss sg13_lv_nmos w=6.4u l=0.18u ng=4
 
 * code 0 detect, both diodes pulled to vss
 * Without it a diode with no current keeps whatever its gate held when the

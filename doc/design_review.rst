@@ -8,7 +8,11 @@ DR16), and the change that repaired it, which adds a supply feed, was read
 against the specification and the plan alone (DR17 to DR20). The drawn
 and extracted core was read against its netlists (DR21 to DR23), and the
 PMOS drain feed for stage 1 was read against the specification and the plan
-alone (DR29 to DR34). DR27 is the plan's own finding on the supply lever. The
+alone (DR29 to DR34). DR24 to DR26 and DR28 come from the reading of the
+burst plan, DR35 to DR44 from the reading of the feed as landed and of the
+burst plan on it, and DR45 to DR52 from a reading of the feed, ramp,
+follower and sequencer plan against the specification and that plan before
+those circuits were drawn up. DR27 is the plan's own finding on the supply lever. The
 table keeps each fault that held, its severity, the fix carried into the
 design and the test or run that covers it. Severity is high where a row of
 the specification would fail at some corner and medium where a figure would
@@ -228,6 +232,32 @@ read wrong.
        of the supply range, through the fitted supply term, with the
        transistors at that supply.
      - model_cross_supply row at every corner
+   * - DR24
+     - A sequencer in kit flip-flops has no defined state at an operating
+       point, so every bench that starts from one (sparam with its ``alter``
+       of the gain pins, noise, loop, compression, supply_tone, chain) would
+       measure a state it did not choose.
+     - high
+     - A mode pin. With burst low the block is as before, with no flip-flop
+       in the path of any static state, and the specification's rows are
+       judged there. The static benches run the logic's static view (burst
+       tied low), which ``make netlist`` checks against the RTL.
+     - every existing row; burst.match_db; control_static_tb
+   * - DR25
+     - Parked, the keepers are off, so the first group step would switch on
+       group 0 and the keepers of groups 1 to 3 at one edge, 12 mA at once.
+     - high
+     - All eight keepers ramp with stage 2, and each group step swaps keeper
+       current for unit current.
+     - burst.clk_step_ma, burst.rise_us
+   * - DR26
+     - Charging the stage-2 gates from the 60 pF on vb2, and the stage-1
+       gates from vb1, sags both loops' outputs by about 0.1 V.
+     - high
+     - The ramped gates are charged by followers with their own current and
+       handed back to vb1 and vb2; vb1 and vb2 are read at ready and 4 us
+       after tx.
+     - burst.vb1_ready_mv, vb2_ready_mv, vb1_burst_mv, vb2_burst_mv
    * - DR27
      - An RC on vdd1 needs about 2 nF for 10 dB at 10 MHz behind 25 Ohm,
        0.17 mm2 of thin-oxide gate whose tunnelling breaks the off current.
@@ -236,6 +266,15 @@ read wrong.
        500 pF of MOS capacitance are isolated from vdd while en is low. The
        same capacitor behind Rfeed1 read 28.9 uA of off current at typical.
      - off_current row at every corner; split bench
+   * - DR28
+     - A running 16 MHz reference on about 20 flip-flops draws about 7 uA
+       with en low, and an off current read from an operating point cannot
+       see it.
+     - medium
+     - clk gated by en (and burst) in the kit's latch clock gate ahead of
+       every flip-flop; the off and standby currents are read from a
+       transient with clk running.
+     - burst.off_current_ua, burst.standby_current_ma
    * - DR29
      - The proposed feed rejected only 0 to 3 dB at 10 MHz at slow_cold,
        because the pass device's Cgd makes its gate follow vdd1 by about 5%,
@@ -284,6 +323,132 @@ read wrong.
      - The loop bench holds vdd1 over vdd between 0.70 and 0.78 at every
        corner.
      - feed_setpoint row
+   * - DR35
+     - From a long off, stage 1 starts faster than the feed's 10 uA tail
+       slews the pass gate, so vdd1 fell to 0.21 V at slow_cold 4 us after
+       en, and a burst ramp puts the same 12 mA on vdd1.
+     - high for the burst ramp, medium for en
+     - The feed's gate drive sized for the ramp (feed-forward of the ramp
+       current); the static turn-on time and the lowest vdd1 after it first
+       reaches its set point are printed.
+     - burst.vdd1_deviation_mv; burst.en_turn_on_us, vdd1_static_low_v
+   * - DR36
+     - The feed's 0.9 mA bleed alone takes the standby current to about
+       1.35 mA against 1 mA.
+     - high
+     - A smaller bleed while lite is high (the whole burst), with the feed
+       loop compensated for that load.
+     - burst.standby_current_ma; loop.pm3_standby_deg
+   * - DR37
+     - The 12 mm thin-oxide pass device leaks 16 to 24 uA at ff, 85 C with
+       its gate at vdd, and no sign-off corner is fast and hot.
+     - medium
+     - A wide series PMOS opened by en above the pass device.
+     - off current at the ff, 85 C crossings in ``make crossings``
+   * - DR38
+     - Each stage-1 gate reaches its ring through one Via1 cut.
+     - low
+     - A row of cuts, with the drawn bias blocks.
+     - not built yet (listed in signoff/pending)
+   * - DR39
+     - ota1 keeps 40 mV of headroom at ss, 85 C, 1.08 V with fast passives.
+     - low
+     - Wider output branch in ota1 for less Vdsat.
+     - ota1 headroom at that crossing in ``make crossings``
+   * - DR40
+     - At the standby end of the ramp the error pair pulls the pass gate
+       down with 5 to 6.5 uA, while the gate needs 30 to 65 uA, so vdd1
+       collapses as at en. The standby table had the replicas at twice their
+       current and left out the MOS capacitor's leakage.
+     - high
+     - A feed-forward of the ramp current to the pass gate, sized for 10 to
+       15 pC with at least 65 uA at its start; the error pair carries the
+       residual.
+     - burst.vdd1_deviation_mv
+   * - DR41
+     - The error amplifier's DC gain of about 4.4 moves vdd1 by 30 to 50 mV
+       between standby and full load.
+     - high
+     - A PMOS mirror load for a gain of about 30 or more.
+     - loop.vdd1_shift_mv; burst.vdd1_deviation_mv
+   * - DR42
+     - A group step is not current-neutral: the keeper's gate grounds in
+       under 1 ns while each unit gate charges through 20 kOhm, and the
+       stepped gates take their charge from vb1's 10 pF.
+     - high
+     - The keeper's gate fades through a resistor matched to the units' time
+       constant, a capacitor in each keeper hands the units' gate charge to
+       vbk, and the step follower holds vb1c through the steps.
+     - burst.clk_step_ma, burst.vdd1_deviation_mv
+   * - DR43
+     - A follower ramp of the gate voltage gives a square-law current that
+       rises in the last 20 to 40% of the ramp, about 7 mA in one clk.
+     - medium
+     - The ramp is in current: a binary DAC of the reference's source
+       fingers into diode replicas of XR2 and XR1, one count a clk up to 22.
+     - burst.rise_us, burst.clk_step_ma
+   * - DR44
+     - en both opens the clock gate and releases the reset, so a rise in
+       clk's high half can give a runt edge or a release on different edges.
+     - medium
+     - The kit's latch clock gate, and the reset released through two
+       flip-flops on the gated clock.
+     - logic bench (en phase swept against clk)
+   * - DR45
+     - A feed-forward that holds a standing current on the pass gate moves
+       vdd1 through the error pair's small gm in every state.
+     - high
+     - The feed-forward reaches the gate as charge only (through a
+       capacitor), idle between ramps.
+     - loop.vdd1_shift_mv; burst.vdd1_deviation_mv
+   * - DR46
+     - Stepping the bleed from its standby to its on value at the ramp's
+       first edge moves vdd1 by tens of mV in one clk.
+     - medium
+     - The standby bleed stays through the whole burst (lite is en and
+       burst).
+     - burst.vdd1_deviation_mv
+   * - DR47
+     - A ramp diode at its own gate voltage runs at a different Vds from the
+       replica it stands in for, so at the hand-over the gate steps.
+     - medium
+     - The diode's finger count is trimmed for the replica's current at its
+       own Vds, and the hand-over waits 2 clk (hand_in) and 4 clk
+       (hand_out).
+     - burst.vb1_burst_mv, vb2_burst_mv, clk_step_ma
+   * - DR48
+     - vb1c feeds the stage-1 replica, so a step follower between vb1 and
+       vb1c while disabled leaves loop 1 open.
+     - high
+     - vb1c is held on vb1 through a transmission gate until the follower is
+       on and settled, and handed over at hand_out.
+     - loop.pm1_deg; burst.vb1_ready_mv
+   * - DR49
+     - With ct2b switched, Rd's far end loses its ground above 1 GHz and the
+       stage-2 common mode is left undamped.
+     - high
+     - About 20 pF of MIM on ct2b in every state.
+     - sparam.cm_damping at every corner
+   * - DR50
+     - Group 3's eight gates take about 2 pC when they switch on, which a
+       class-A follower of a few tens of uA cannot give within a step.
+     - high
+     - The keepers' injection capacitors hand that charge to vbk, and the
+       follower drives about 10 pF of its own.
+     - burst.vdd1_deviation_mv, burst.clk_step_ma
+   * - DR51
+     - A burst match against a static run with different windows compares
+       different settling.
+     - medium
+     - The static reference window runs in the same transient, with the
+       same lead and measured cycles, after the static turn-on.
+     - burst.match_db
+   * - DR52
+     - The standby budget left out the gate leakage of the MOS capacitor on
+       vb2, so a bleed of 0.5 mA would not fit at every corner.
+     - medium
+     - Bleed in standby at most about 0.4 mA.
+     - burst.standby_current_ma
 
 The feed's review was made with the specification, the plan and the
 proposed netlists alone, by hand calculation and probe decks of the feed by
