@@ -1,13 +1,16 @@
 Gisvane burst mode at code 3: the static turn-on, then off, warm, standby and one burst; carrier in short windows
 
-* KLU, since the extracted core is simulated finger by finger
-.options klu
+* KLU, since the extracted core is simulated finger by finger. Gear, because
+* under the trapezoidal rule the run stops with "timestep too small" at a
+* group step at slow_cold. Gear damps the tanks a little, so the carrier
+* figures here are ratios of windows in the same run.
+.options klu method=gear
 
 Vdd vdd 0 {vdd}
 
 * timeline: off; en in the static mode (burst low) for the static turn-on and
 * its carrier window; off again with burst high; en, ready, then tx high and low
-.param t_static_en=1u t_static_off=11.1u t_burst=11.2u t_en=12u t_tx=25u t_tx_off=32.5u t_stop=36.6u
+.param t_static_en=1u t_static_off=16.1u t_burst=16.2u t_en=17u t_tx=30u t_tx_off=37.5u t_stop=41.6u
 
 * control pins through 1 kOhm with 1 ns edges
 Ven en_src 0 dc 0 pwl(0 0 {t_static_en} 0 {t_static_en+1n} {vdd} {t_static_off} {vdd} {t_static_off+1n} 0
@@ -46,11 +49,11 @@ optran 1 1 1 0 10u 0
 
 * times (s), as the .param line above
 let t_static_en = 1u
-let t_static_off = 11.1u
-let t_en = 12u
-let t_tx = 25u
-let t_tx_off = 32.5u
-let t_stop = 36.6u
+let t_static_off = 16.1u
+let t_en = 17u
+let t_tx = 30u
+let t_tx_off = 37.5u
+let t_stop = 41.6u
 
 * carrier windows: 20 cycles to let the tanks settle, then the measured cycles
 * -25 dBm available, 50.3 mV peak EMF

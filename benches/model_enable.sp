@@ -28,7 +28,7 @@ op
 let off_current = -@vdd[i]
 echo "$&off_current" > off_current.txt
 save en vdd#branch
-tran 10n 12u 0 20n
+tran 10n 20u 0 20n
 wrdata enable.txt vdd#branch v(en)
 .endc
 .end

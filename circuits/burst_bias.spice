@@ -8,6 +8,7 @@
 .subckt follower vdd vss pline en en_b in out ccw=36u k=1
 XMbias_src bias_drain pline vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 XMbias_en nbias en_b bias_drain vdd sg13_lv_pmos w=1u l=0.13u
+XMbias_rest bias_drain en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMnbias nbias nbias vss vss sg13_lv_nmos w=16u l=8u ng=2
 
 * input pair, 50 um2 a device for offset
@@ -29,9 +30,11 @@ XMoff_first first en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMoff_out out en_b vss vss sg13_lv_nmos w=2u l=0.13u
 .ends
 
-.subckt burst_bias vdd vss burst fol_en hand_in hand_out park pline gate2 gatek vb1 vb2 vb1c vbk ct2b
+.subckt burst_bias vdd vss en burst fol_en hand_in hand_out park pline gate2 gatek vb1 vb2 vb1c vbk ct2b
 
 * control decode
+XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMfol_p fol_en_b fol_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMfol_n fol_en_b fol_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMhin_p hand_in_b hand_in vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -131,6 +134,13 @@ XMf1_p vb1c step_b fol1_out vb1c sg13_lv_pmos w=32u l=0.13u ng=8
 XMkf_n vbk ho_slow_b kmux vss sg13_lv_nmos w=4u l=0.13u
 XMkf_p vbk ho_slow kmux vdd sg13_lv_pmos w=8u l=0.13u
 XMkc_p vbk ho_slow_b vb1c vb1c sg13_lv_pmos w=400u l=0.13u ng=40
+
+* holds for en low
+* The pmos switches open when vb1 falls under their threshold, so with en low
+* vb1c and vbk would float, and the operating point of an en-low deck does not
+* converge at slow_cold.
+XMhold_c vb1c en_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMhold_k vbk en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * ct2b, the far end of Rd
 * The 20 pF keeps Rd's far end at ground above 1 GHz in every state, so the

@@ -79,6 +79,10 @@ XRff_idle ffwd ff_idle vss rhigh w=0.5u l=184u
 XMff_idle ff_idle lite vss vss sg13_lv_nmos w=1u l=0.13u
 
 * holds for the nodes that en low leaves floating
+* src hangs on vdd through 1 MOhm, so that the pass device's leakage still
+* pulls it down until the gate is above its source, at under 1 uA.
+XRsrc_hold src vdd vss rhigh w=0.5u l=368u
+XMff_hold ffwd en src vdd sg13_lv_pmos w=1u l=0.13u
 XRhold vdd1 vss vss rhigh w=0.5u l=74u
 XRtail_hold tail vss vss rhigh w=0.5u l=368u
 .ends

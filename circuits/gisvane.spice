@@ -135,7 +135,7 @@ XCmos2 vss vb2 vss vss sg13_lv_nmos w=8000u l=2u ng=800
 
 * burst ramp and the followers that hand the ramped gates back to vb1 and vb2
 Xramp vdd vss pline ramp4 ramp3 ramp2 ramp1 ramp0 gate2 gatek ffwd ramp
-Xburst vdd vss burst fol_en hand_in hand_out park pline gate2 gatek vb1 vb2 vb1c vbk ct2b
+Xburst vdd vss bias_en burst fol_en hand_in hand_out park pline gate2 gatek vb1 vb2 vb1c vbk ct2b
 + burst_bias
 
 .ends

@@ -1,11 +1,13 @@
 * Gisvane burst ramp: binary current DAC on the replica gate line into stage-2 and keeper replicas
 
 * one DAC bit, n fingers of the replica sources' geometry behind a pmos switch
+* An off bit holds its source's drain at vdd, which would otherwise float.
 .subckt ramp_bit vdd vss pline bit out n=1
 XMinv_p bit_b bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMinv_n bit_b bit vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMsource drain pline vdd vdd sg13_lv_pmos w={6e-6*n} l=1u ng={n}
 XMswitch out bit_b drain vdd sg13_lv_pmos w=2u l=0.13u
+XMrest drain bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
 .subckt ramp vdd vss pline ramp4 ramp3 ramp2 ramp1 ramp0 gate2 gatek ffwd

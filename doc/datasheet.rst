@@ -120,7 +120,16 @@ Ports
      - high enables the reference, both bias loops and the gain decoder; low powers the block down and defines every decoder output
    * - gain1, gain0
      - CMOS inputs
-     - static gain code (table below); ignored while en is low
+     - gain code (table below); ignored while en is low. In burst mode a change is taken when two clk samples agree and reached in group steps
+   * - burst
+     - CMOS input
+     - mode select. Low is the static mode, in which en and the gain pins act directly and tx and clk are ignored. High is the burst mode run by the sequencer on clk
+   * - tx
+     - CMOS input
+     - burst mode only: high ramps the block up from standby to the code, low ramps it back down (synchronised to clk)
+   * - clk
+     - CMOS input
+     - burst mode only: the radio's 16 MHz reference, gated by en and burst in the kit's latch clock gate, so it costs nothing in the static mode or with en low
    * - vdd
      - supply
      - 1.2 V nominal

@@ -632,3 +632,151 @@ peak moves with k, from +61.9 MHz at k = 0.5 to -76.6 MHz at k = 0.7 at
 typical, and the in-band ripple at code 3 rises to 1.26 dB (slow_cold,
 k = 0.5). The tank_centring row holds at k = 0.6 and typical only, so these
 peak offsets are printed, not judged.
+
+Control logic on transistors
+----------------------------
+
+The first top placed the synthesised control netlist (223 kit cells, 37
+flip-flops, about 2300 devices) in every deck. The chain bench went from
+49 s to 305 s at typical, the logic alone cost about 20 ms of every Newton
+iteration, and a burst run on transistors advanced about 1 us in 110 s before
+it stopped with "timestep too small" at 3.7 us. The static benches now run
+``gisvane_static``, whose logic is the same RTL with burst tied low
+(circuits/control_static.spice, 28 cells), which ``make netlist`` checks
+against the RTL over every input (control_static_tb, 32 checks). The burst
+benches run the synthesised gate-level netlist on the kit's Verilog cell
+models in Icarus beside ngspice (d_cosim, ``make cosim``), and each of its
+outputs drives the analog blocks through a kit buffer on transistors. The
+bridges switch at vdd/2 with no undefined band, because a band between the
+thresholds made extra clock edges and unknown states in the netlist. The
+logic's own supply current is not in the burst benches' figures. It read
+about 17 uA in warm at typical on transistors in a probe deck of the logic
+alone.
+
+Burst bench run time
+--------------------
+
+The first burst deck (17 carrier windows through the group steps, 30 lead
+and 20 measured cycles a window, 2 ns maximum step) took 11 min 50 s at
+typical. Its windows took about 90 000 of its 115 000 time points, since
+ngspice steps several times finer than the 30 points a cycle that the
+source breakpoints ask for. Five windows through the group steps, 20 lead
+and 10 measured cycles and a 5 ns maximum step outside the windows took it
+to 6 min 15 s, with every figure within 0.01 dB or 0.02 mA of the finer run
+(``signoff sim signoff/gisvane.toml burst --corner typ``, both runs).
+
+The feed through the burst ramp
+-------------------------------
+
+The feed must follow the keepers' 12 mA as they ramp on in about 1.4 us.
+The as-built error pair pulled the pass gate down with 5 to 6.5 uA, and the
+first burst run at typical, with the pass device driven as in the static
+mode, took vdd1 from 0.925 V down to 0.27 V through the ramp. The attempts,
+each read on a probe deck of the feed alone with vdd1's decoupling, an ideal
+load of 0.4 mA stepped to 12.4 mA in 22 clk and the ramp's copy on ffwd
+(not kept in the repository):
+
+1. A PMOS mirror load for the error pair (DC gain from vdd1 to vdd1 of 51 to
+   55 dB, 2.8 to 5.9 mV between standby and full load) with the ramp's
+   copy coupled to the pass gate as charge, through 1.2 pF and mirrors of 64,
+   each path idling just short of conduction. vdd1 moved 135 to 1960 mV,
+   because the dead zone swallowed the first 25 mV of ffwd's travel, where
+   the gate needs its 30 to 65 uA.
+2. Larger coupling capacitors: 463 and 1295 mV at typical.
+3. A tail of about 60 uA during the ramp in place of the feed-forward:
+   vdd1 fell to 0.35 V at typical, because the pair and its mirror could not
+   carry the current within their Vgs.
+4. A second source beside the pass device, mirrored from a diode on ffwd,
+   so that the keepers' ramp brings its own supply and the loop only trims
+   the rest. With the ramp's copy at 1/100 and a ratio of 104, vdd1 moved 43
+   to 122 mV. At 1/50 (the diode's pole at about 15 ns at the first count),
+   a ratio of 53 and a 2 uA idle in burst mode, the same deck read 27 mV
+   (fast_cold) to 104 mV (slow_hot), most of it in the loop's slow trim of
+   the last few percent. This is the circuit as built.
+
+On the whole circuit the ramp itself now moves vdd1 by about -30 to +30 mV
+at typical (the burst run of the next entry). What breaks the vdd1 row is the
+group steps, below.
+
+Group steps on the extracted core
+---------------------------------
+
+A group step swaps keeper current for unit current, which holds only while
+both see the same gate bias. The joined extraction carries 2.04 Ohm of
+common stage-1 source wiring, and loop 1 lifts vb1 to hold the replica's
+current against it, from 0.620 V with every group off to 0.647 V with all
+on (typical). The keepers sit outside the core and see none of that drop,
+so a keeper switched on at 0.647 V draws more than its group did: keeper 3
+read 6.8 mA in place of about 5.9 mA. Stepping down, vdd1 then fell to
+0.65 V within 0.2 us and took about 1 us to recover, because the feed's
+loop is slow (0.2 to 0.5 MHz) and a 1 mA step in one clk drains 520 pF at
+2 V/us. Stepping up, the opposite error lifted vdd1 to 0.95 V. A probe deck
+of the whole circuit at typical (burst from standby, tx for 4 us, saving
+vb1c, vbk and the keeper and feed currents) showed this; the burst bench
+read vdd1 258 mV from its on-state value at typical and 223 to 373 mV at the
+other corners. The keepers' charge capacitors, which handed the units'
+gate charge to vbk, did not touch it and were removed with the supply
+coupling below. A keeper returned through the same wiring as the units, or
+a keeper bias that follows the common drop, would make the swap neutral;
+both need the core or the keepers redrawn, and are not built. The vdd1 and
+vb1 rows of the burst bench stay listed as missed.
+
+Supply coupling of the burst switches
+-------------------------------------
+
+With the burst blocks joined, the 10 MHz sideband read -46.6 dBc at
+slow_cold and -47.9 dBc at fast_cold (``signoff sim signoff/gisvane.toml
+supply_tone``), against -51.1 and -52.0 dBc for the same feed without them.
+Removing the feed's new mirrored source changed nothing (-46.6 dBc). The
+keepers' charge capacitors (1.4 pF in all) hung between vdd, through their
+switches, and vbk, which the static mode joins to vb1c: without them the
+sideband read -49.7 dBc. The pmos switches on ct2b and vb2 had their wells
+on vdd, some pF of junction onto vb2: on vb2, -49.9 dBc. The nmos halves and
+the dummies of the vbk and vb1c switches held gates at vdd beside vb1c:
+without them, -50.7 dBc at slow_cold, and -51.2 (slow_hot), -51.6 (typ) and
+-51.7 dBc (fast_cold). Every gate and well held at vdd beside a bias net
+now counts as a path for the supply tone.
+
+Standby share and the warm start
+--------------------------------
+
+The feed's standby setting gives the error pair 1/8 of its tail, for the
+lower bleed. Switched by lite, it held through the warm state as well, and
+the standby bench at typical read vdd1 at 0.456 V at ready: at 1.25 uA the
+pair slews the pass gate down from vdd in about 35 us. The share now waits
+for ready, and the standby bench reads vdd1 at 0.900 V at typical.
+
+Static turn-on with the mirror load
+-----------------------------------
+
+The error pair's mirror load and its share give the pass gate about 5 uA of
+slew against 10 uA into the old 100 kOhm load, so the static turn-on (supply
+current within 1 % of final after en, from the burst bench's static segment)
+went from 4.33 us to 8.58 us at typical, 7.96 us at fast_cold and 9.21 us at
+slow_hot. vdd1 dips to 0.862 V at typical after first reaching its set
+point.
+
+Operating point with en low, burst blocks
+-----------------------------------------
+
+The model bench's enable deck, whose operating point has en low and must
+converge without a transient fallback, stopped at slow_cold with "the
+operating point could not be simulated successfully". Runs of the same
+deck with rshunt at 1e12 and 1e9 Ohm showed which nodes had no dc path:
+the drain of every off DAC bit, the followers' bias drains, src and ffwd of
+the feed, and vb1c and vbk, whose pmos switches open when vb1 falls under
+their threshold. Each now has a hold for en low, and the deck converges
+(0.47 uA of off current at slow_cold). The enable run was lengthened from
+12 us to 20 us, since the static turn-on now takes up to 13.2 us at
+slow_cold.
+
+Trapezoidal rule in the burst bench
+-----------------------------------
+
+Under the trapezoidal rule the burst bench stopped at slow_cold with
+"timestep too small" 0.65 us after tx fell, at a group step, and a probe
+deck of the same circuit stopped at the same step with pin capacitances of
+5 fF and a larger abstol too. Under gear it runs through. Gear damps the
+tanks a little (see the entry on gear above), so the bench's carrier
+figures are ratios of windows in the same run: the settling, the match
+against the static window and the off ratio.

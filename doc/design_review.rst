@@ -274,7 +274,7 @@ read wrong.
      - clk gated by en (and burst) in the kit's latch clock gate ahead of
        every flip-flop; the off and standby currents are read from a
        transient with clk running.
-     - burst.off_current_ua, burst.standby_current_ma
+     - burst_off_current and standby_current rows (standby bench)
    * - DR29
      - The proposed feed rejected only 0 to 3 dB at 10 MHz at slow_cold,
        because the pass device's Cgd makes its gate follow vdd1 by about 5%,
@@ -336,9 +336,9 @@ read wrong.
      - The feed's 0.9 mA bleed alone takes the standby current to about
        1.35 mA against 1 mA.
      - high
-     - A smaller bleed while lite is high (the whole burst), with the feed
-       loop compensated for that load.
-     - burst.standby_current_ma; loop.pm3_standby_deg
+     - A smaller bleed while lite is high (the whole burst), and the error
+       pair at 1/8 of its tail in standby.
+     - standby_current and feed_standby_phase_margin rows
    * - DR37
      - The 12 mm thin-oxide pass device leaks 16 to 24 uA at ff, 85 C with
        its gate at vdd, and no sign-off corner is fast and hot.
@@ -353,33 +353,37 @@ read wrong.
    * - DR39
      - ota1 keeps 40 mV of headroom at ss, 85 C, 1.08 V with fast passives.
      - low
-     - Wider output branch in ota1 for less Vdsat.
-     - ota1 headroom at that crossing in ``make crossings``
+     - The output branch's PMOS and their bias doubled in width for less
+       Vdsat: 43 mV at that crossing (loop bench), still short of 50 mV.
+     - ota1 headroom at that crossing in ``make crossings`` (listed)
    * - DR40
      - At the standby end of the ramp the error pair pulls the pass gate
        down with 5 to 6.5 uA, while the gate needs 30 to 65 uA, so vdd1
        collapses as at en. The standby table had the replicas at twice their
        current and left out the MOS capacitor's leakage.
      - high
-     - A feed-forward of the ramp current to the pass gate, sized for 10 to
-       15 pC with at least 65 uA at its start; the error pair carries the
-       residual.
-     - burst.vdd1_deviation_mv
+     - The ramp's current is fed forward: a source beside the pass device,
+       mirrored from a diode on the ramp's 1/50 copy of the keepers'
+       current, carries the keepers' ramp, and the error pair trims the
+       rest. Charge into the pass gate was tried first (design notes).
+     - burst_vdd1 row (listed as missed at the group steps)
    * - DR41
      - The error amplifier's DC gain of about 4.4 moves vdd1 by 30 to 50 mV
        between standby and full load.
      - high
      - A PMOS mirror load for a gain of about 30 or more.
-     - loop.vdd1_shift_mv; burst.vdd1_deviation_mv
+     - feed_load_shift row (loop.vdd1_shift_mv)
    * - DR42
      - A group step is not current-neutral: the keeper's gate grounds in
        under 1 ns while each unit gate charges through 20 kOhm, and the
        stepped gates take their charge from vb1's 10 pF.
      - high
      - The keeper's gate fades through a resistor matched to the units' time
-       constant, a capacitor in each keeper hands the units' gate charge to
-       vbk, and the step follower holds vb1c through the steps.
-     - burst.clk_step_ma, burst.vdd1_deviation_mv
+       constant, and the step follower holds vb1c through the steps. On the
+       extracted core the swap is still not neutral in current, because
+       loop 1 lifts vb1 against the units' common source wiring, which the
+       keepers do not share (design notes).
+     - burst.clk_step_ma, burst.vdd1_deviation_mv (listed as missed)
    * - DR43
      - A follower ramp of the gate voltage gives a square-law current that
        rises in the last 20 to 40% of the ramp, about 7 mA in one clk.
@@ -420,8 +424,8 @@ read wrong.
      - vb1c feeds the stage-1 replica, so a step follower between vb1 and
        vb1c while disabled leaves loop 1 open.
      - high
-     - vb1c is held on vb1 through a transmission gate until the follower is
-       on and settled, and handed over at hand_out.
+     - vb1c is held on vb1 through a pmos switch until the follower is on
+       and settled, and handed over at hand_out.
      - loop.pm1_deg; burst.vb1_ready_mv
    * - DR49
      - With ct2b switched, Rd's far end loses its ground above 1 GHz and the
@@ -433,9 +437,10 @@ read wrong.
      - Group 3's eight gates take about 2 pC when they switch on, which a
        class-A follower of a few tens of uA cannot give within a step.
      - high
-     - The keepers' injection capacitors hand that charge to vbk, and the
-       follower drives about 10 pF of its own.
-     - burst.vdd1_deviation_mv, burst.clk_step_ma
+     - The step follower drives about 10 pF of its own. Capacitors in each
+       keeper that handed the charge to vbk were built and removed, since
+       they coupled the supply onto vb1c (design notes).
+     - burst.vdd1_deviation_mv, burst.clk_step_ma (both listed as missed)
    * - DR51
      - A burst match against a static run with different windows compares
        different settling.
@@ -448,7 +453,7 @@ read wrong.
        vb2, so a bleed of 0.5 mA would not fit at every corner.
      - medium
      - Bleed in standby at most about 0.4 mA.
-     - burst.standby_current_ma
+     - standby_current row
 
 The feed's review was made with the specification, the plan and the
 proposed netlists alone, by hand calculation and probe decks of the feed by

@@ -9,6 +9,14 @@ whose drains swing above the supply. Lumped centre-tapped transformers couple
 the stages and the output. A beta-multiplier reference and two replica
 gate-bias loops set both stages' currents.
 
+The block has two modes, chosen by the burst pin. With burst low it is a
+static amplifier: en and the gain pins act directly, and tx and clk are
+ignored. With burst high a sequencer in kit cells, clocked by the radio's
+16 MHz reference on clk, keeps the block parked in a standby of well under
+1 mA between packets and ramps it up when tx rises: stage 2 and the keepers
+ramp on together as a current, one count a clk, then the stage-1 groups step
+on one every four clk. tx low runs the same path back down.
+
 ```
    vdd --feed1 (PMOS, loop)-- vdd1 (520 pF, keeper)        vdd --Rct3-- 20 pF
                                   |                            |
@@ -26,7 +34,12 @@ gate-bias loops set both stages' currents.
        |                          |
    bias_ref (beta multiplier, start-up, power-down)   vref = 0.79 vdd
 
-   gain1, gain0, en --> gain_ctrl (kit standard cells) --> group switches, bias_en
+   en, gain1, gain0, burst, tx, clk --> control (kit cells: decoder, clock gate, sequencer)
+        --> group and keeper switches, bias_en, park, ramp code, hand-over controls
+
+   ramp (binary DAC on the reference's gate line) --> diode replicas of XR2 and XR1
+        --> followers --> ct2b (Rd's far end) and vbk (keepers), handed back to vb2 and vb1
+        --> 1/50 copy on ffwd --> feed1's mirrored source beside its pass device
 ```
 
 The stage-1 drains are fed from vdd through a PMOS current source
@@ -152,14 +165,61 @@ table by k is in the datasheet.
 
 The datasheet (doc/datasheet.rst) opens with the error budget and holds
 every figure per corner, the chip model and its records, and the curves.
-Nothing is on `signoff/pending`, which CI prints.
+The static table above is from commit a2c9775, before burst mode. With the
+burst blocks joined, the same benches were run again at the four corners
+while designing (`signoff sim signoff/gisvane.toml loop supply_tone
+--corner ... --samples 0`, extracted core): every loop row holds (loop 1 at
+71.0 degrees or more, the feed at 78.1 degrees, 58.7 degrees with stage 1
+off and 58.2 degrees in the burst standby setting), and the 10 MHz
+sideband reads -50.7 dBc at slow_cold, -51.2 at slow_hot, -51.6 at typ and
+-51.7 dBc at fast_cold, so the stretch row still holds.
+
+### Burst mode
+
+These figures come from `signoff sim signoff/gisvane.toml burst standby
+--corner typ,slow_cold,slow_hot,fast_cold --samples 0`, run while designing
+on the circuits of this commit except the holds for en low, which came
+after and act only with en low (slow_cold ran with the final deck, the
+other corners with a static segment 5 us shorter). The core is extracted
+and the other blocks are on their schematics. The burst bench
+runs code 3: the static turn-on and its carrier window, then off, warm,
+standby and one burst of 7.5 us. The control logic runs as its gate-level
+netlist in Icarus beside ngspice (d_cosim), and its own supply current is
+not included.
+
+| Bench | Figure | typ | slow_cold | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|---|---|
+| standby | standby supply current, clk running | 0.66 mA | 0.49 mA | 0.58 mA | 0.78 mA | at most 1 mA |
+| standby | off supply current, burst high, clk running | 0.93 uA | 0.47 uA | 1.01 uA | 1.25 uA | at most 15 uA |
+| standby | ready after en | 12.09 us | 12.09 us | 12.09 us | 12.09 us | printed |
+| standby | vb1 at ready from its standby value | 0.000 mV | 0.001 mV | 0.001 mV | 0.001 mV | at most 2 mV |
+| standby | vb2 at ready from its standby value | 0.001 mV | 0.002 mV | 0.046 mV | 0.000 mV | at most 2 mV |
+| burst | supply current rise, 10 % to 90 % | 0.99 us | 0.98 us | 1.04 us | 0.94 us | 0.5 to 3 us |
+| burst | largest supply-current change in one clk | 2.75 mA | 1.97 mA | 2.41 mA | 3.38 mA | at most 3 mA |
+| burst | output 10 % to 90 %, through the group steps | 0.75 us | 0.75 us | 0.77 us | 0.75 us | printed |
+| burst | output 4 us after tx against final | +0.033 dB | -0.100 dB | -0.113 dB | +0.001 dB | within 0.5 dB |
+| burst | on state against the static mode, code 3 | +0.122 dB | +0.111 dB | +0.183 dB | +0.340 dB | within 0.1 dB |
+| burst | output 4 us after tx falls | -91.9 dB | -82.7 dB | -82.4 dB | -100.6 dB | at most -40 dB |
+| burst | vb1 4 us after tx from its on value | 3.24 mV | 0.29 mV | 9.86 mV | 0.28 mV | at most 2 mV |
+| burst | vb2 4 us after tx from its on value | 0.55 mV | 0.52 mV | 1.04 mV | 0.00 mV | at most 2 mV |
+| burst | vdd1 from its on value, 4 us after each tx edge | 258 mV | 137 mV | 223 mV | 373 mV | at most 50 mV |
+| burst | highest vdd1 | 0.990 V | 0.912 V | 0.999 V | 1.088 V | printed (lv maximum 1.5 V) |
+| burst | supply current in the burst on state | 29.73 mA | 19.11 mA | 28.34 mA | 32.86 mA | printed |
+| burst | supply current in the static mode | 29.10 mA | 18.81 mA | 27.24 mA | 32.02 mA | printed |
+| burst | static turn-on, supply current within 1 % after en | 8.58 us | 13.21 us | 9.21 us | 7.96 us | printed |
+| burst | lowest vdd1 in the static turn-on after its set point | 0.862 V | 0.775 V | 0.767 V | 0.951 V | printed |
+
+Four project rows are missed and listed in `signoff/pending`: vdd1 at the
+group steps, vb1 4 us after tx, the burst match and the largest clk step at
+fast_cold. Why, and what was tried, is in doc/design_notes.rst.
 
 ## Commands
 
 ```
 make chain          # the whole circuit at typical, printing gain and supply power
 make test           # what CI runs: layout and extraction, measurement tests, logic bench,
-                    # netlist check, signoff run of gisvane.toml and core.toml
+                    # netlist check, the cosim build, signoff run of gisvane.toml and core.toml
+make cosim          # the gate-level control netlist compiled for ngspice's d_cosim (burst benches)
 make layout         # build/gds/core.gds and circuits/core_wiring.spice
 make extract        # Magic's netlist of the core and the joined one, in build/extracted
 make layout_picture # doc/core_layout.png
@@ -181,8 +241,12 @@ make plots          # the datasheet's curves, from the runs of records and touch
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`.
 - KLayout with the kit's PCells (`klayout -zz -r layout/core.py`), and the
   Magic and netgen that signoff runs for extraction, DRC and LVS.
-- Yosys with read_slang, which writes `circuits/gain_ctrl.spice` from
-  `rtl/gain_ctrl.sv` by `scripts/gain_ctrl.tcl`.
+- Yosys with read_slang, which writes `circuits/gain_ctrl.spice`,
+  `circuits/control.spice` and `circuits/control_static.spice` from the RTL
+  in `rtl/` by `scripts/gain_ctrl.tcl`.
+- ngspice's d_cosim with Icarus (ivlng), which runs the gate-level control
+  netlist on the kit's Verilog cell models beside the analog circuit in the
+  burst benches.
 - Icarus Verilog and Verilator for the chip model, its probe and the logic
   bench.
 - OpenROAD-flow-scripts in `$FLOW_HOME` with the ihp-sg13g2 platform, and
