@@ -25,6 +25,7 @@ Rsrc_g1 g1_src gain1 1k
 Vg0 g0_src 0 dc {vdd}
 Rsrc_g0 g0_src gain0 1k
 
+
 * the radio's 16 MHz reference, 1 ns edges through 100 Ohm
 Vclk clk_src 0 dc 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 Rsrc_clk clk_src clk 100
@@ -55,14 +56,14 @@ let t_tx = 30u
 let t_tx_off = 37.5u
 let t_stop = 41.6u
 
-* carrier windows: 20 cycles to let the tanks settle, then the measured cycles
+* carrier windows: 15 cycles to let the tanks settle, then the measured cycles
 * -25 dBm available, 50.3 mV peak EMF
 let carrier = 2.44e9
 let period = 1 / carrier
 let amplitude = 25.15m
-let lead = 20
-let measured = 10
-let points = 30
+let lead = 15
+let measured = 8
+let points = 20
 let t_static = t_static_off - 50n
 let t_settle = t_tx + 4u
 let t_final = t_tx_off - 50n

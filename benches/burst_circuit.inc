@@ -16,15 +16,20 @@ Alogic [d_en d_gain1 d_gain0 d_burst d_tx d_clk]
 + q_grp_off0 q_keep_on3 q_keep_on2 q_keep_on1 q_keep_on0 q_keep_off3 q_keep_off2
 + q_keep_off1 q_keep_off0 q_bias_en q_park q_lite q_fol_en q_hand_in
 + q_hand_out q_ramp4 q_ramp3 q_ramp2 q_ramp1 q_ramp0 q_ready] logic
-Adac [q_grp_on3 q_grp_on2 q_grp_on1 q_grp_on0 q_grp_off3 q_grp_off2 q_grp_off1
-+ q_grp_off0 q_keep_on3 q_keep_on2 q_keep_on1 q_keep_on0 q_keep_off3 q_keep_off2
-+ q_keep_off1 q_keep_off0 q_bias_en q_park q_lite q_fol_en q_hand_in
-+ q_hand_out q_ramp4 q_ramp3 q_ramp2 q_ramp1 q_ramp0 q_ready]
-+ [l_grp_on3 l_grp_on2 l_grp_on1 l_grp_on0 l_grp_off3 l_grp_off2 l_grp_off1
-+ l_grp_off0 l_keep_on3 l_keep_on2 l_keep_on1 l_keep_on0 l_keep_off3 l_keep_off2
-+ l_keep_off1 l_keep_off0 l_bias_en l_park l_lite l_fol_en l_hand_in
-+ l_hand_out l_ramp4 l_ramp3 l_ramp2 l_ramp1 l_ramp0 l_ready] dac
-.model dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.2n t_fall=0.2n)
+* Each bridge output holds the en-low value of its signal until the logic has
+* first run, so that the operating point is the off state.
+Adac0 [q_grp_on3 q_grp_on2 q_grp_on1 q_grp_on0 q_keep_off3 q_keep_off2 q_keep_off1
++ q_keep_off0 q_bias_en q_park q_lite q_fol_en q_ramp4 q_ramp3
++ q_ramp2 q_ramp1 q_ramp0 q_ready]
++ [l_grp_on3 l_grp_on2 l_grp_on1 l_grp_on0 l_keep_off3 l_keep_off2 l_keep_off1
++ l_keep_off0 l_bias_en l_park l_lite l_fol_en l_ramp4 l_ramp3
++ l_ramp2 l_ramp1 l_ramp0 l_ready] dac0
+Adac1 [q_grp_off3 q_grp_off2 q_grp_off1 q_grp_off0 q_keep_on3 q_keep_on2 q_keep_on1
++ q_keep_on0 q_hand_in q_hand_out]
++ [l_grp_off3 l_grp_off2 l_grp_off1 l_grp_off0 l_keep_on3 l_keep_on2 l_keep_on1
++ l_keep_on0 l_hand_in l_hand_out] dac1
+.model dac0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.2n t_fall=0.2n)
+.model dac1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
 Xbuf_grp_on3 grp_on3 l_grp_on3 vdd 0 sg13g2_buf_1
 Xbuf_grp_on2 grp_on2 l_grp_on2 vdd 0 sg13g2_buf_1
 Xbuf_grp_on1 grp_on1 l_grp_on1 vdd 0 sg13g2_buf_1

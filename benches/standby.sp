@@ -17,6 +17,7 @@ Rsrc_g1 g1_src gain1 1k
 Vg0 g0_src 0 dc {vdd}
 Rsrc_g0 g0_src gain0 1k
 
+
 * the radio's 16 MHz reference, 1 ns edges through 100 Ohm
 Vclk clk_src 0 dc 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 Rsrc_clk clk_src clk 100

@@ -165,4 +165,8 @@ XRiso fol2_out fol2_iso vss rppd w=0.5u l=2u
 XMf2s_n ct2b f2_on fol2_iso vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMf2s_p ct2b f2_off fol2_iso vb2 sg13_lv_pmos w=40u l=0.13u ng=8
 XMpark ct2b park vss vss sg13_lv_nmos w=100u l=0.13u ng=10
+
+* dc path from ct2b to vb2 while every switch is open, as in the source
+* stepping of an operating point, which otherwise found ct2b singular
+XRct2b_hold ct2b vb2 vss rhigh w=0.5u l=368u
 .ends

@@ -663,7 +663,18 @@ ngspice steps several times finer than the 30 points a cycle that the
 source breakpoints ask for. Five windows through the group steps, 20 lead
 and 10 measured cycles and a 5 ns maximum step outside the windows took it
 to 6 min 15 s, with every figure within 0.01 dB or 0.02 mA of the finer run
-(``signoff sim signoff/gisvane.toml burst --corner typ``, both runs).
+(``signoff sim signoff/gisvane.toml burst --corner typ``, both runs). In
+the first ``.ci/run`` with the burst benches, each burst corner still took
+about 600 s, and ``make test`` 27 min 40 s in all. Outside the windows the
+run took about 510 steps a microsecond, nearly all at the edges of the
+16 MHz clock source, which reaches nothing analog but the bridge into the
+logic. A clock made inside the logic's wrapper took the standby bench at
+typical from more than 60 s to 38 s with the same figures, but the burst
+bench then stopped at the ramp with "time reversal in Icarus Shim VPI": the
+logic had run past a time step that ngspice then rejected, which the clock's
+breakpoints had prevented. A digital oscillator (d_osc) in the deck stopped
+the same way. The clock stays a source in the deck, and the carrier windows
+now take 20 points a cycle, with 15 lead and 8 measured cycles.
 
 The feed through the burst ramp
 -------------------------------
@@ -766,7 +777,12 @@ deck with rshunt at 1e12 and 1e9 Ohm showed which nodes had no dc path:
 the drain of every off DAC bit, the followers' bias drains, src and ffwd of
 the feed, and vb1c and vbk, whose pmos switches open when vb1 falls under
 their threshold. Each now has a hold for en low, and the deck converges
-(0.47 uA of off current at slow_cold). The enable run was lengthened from
+(0.47 uA of off current at slow_cold). In the same ``.ci/run`` the model
+bench's supply deck found ct2b singular at slow_cold, while source stepping
+had every switch to it open, and the standby bench's operating point failed
+at typical, with the logic's outputs still undefined at the operating point
+and the keepers' gates open between their switches. ct2b now has 1 MOhm to
+vb2, and the burst benches carry rshunt at 1e12 Ohm. The enable run was lengthened from
 12 us to 20 us, since the static turn-on now takes up to 13.2 us at
 slow_cold.
 
