@@ -74,17 +74,11 @@ extract: layout
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
-# The core's own run is short and starts beside the whole circuit's, whose
-# last minutes leave cores idle while the burst benches finish.
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	mkdir -p build
-	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(SIGNOFF); status=$$?; \
-	wait $$core || status=1; \
-	cat build/signoff_core.log; \
-	exit $$status
+	signoff run $(SIGNOFF)
+	signoff run signoff/core.toml
 
 # design runs outside CI: the supply tone by path, and the crossings of the
 # specification's ranges, each in its own folder under build/

@@ -762,10 +762,13 @@ Static turn-on with the mirror load
 
 The error pair's mirror load and its share give the pass gate about 5 uA of
 slew against 10 uA into the old 100 kOhm load, so the static turn-on (supply
-current within 1 % of final after en, from the burst bench's static segment)
-went from 4.33 us to 8.58 us at typical, 7.96 us at fast_cold and 9.21 us at
-slow_hot. vdd1 dips to 0.862 V at typical after first reaching its set
-point.
+current within 1 % of final after en, from the burst bench's static segment
+in the ``.ci/run`` of commit 460b67a) takes 8.33 us at typical, 12.14 us at
+slow_cold, 10.27 us at slow_hot and 7.46 us at fast_cold, against 3.1 to
+8.7 us before. vdd1 dips to 0.864 V at typical after first reaching its set
+point. A static reference window 10 us after en was not yet settled: the
+burst match at typical read 0.12 dB with it and 0.08 dB with the window 15 us
+after en.
 
 Operating point with en low, burst blocks
 -----------------------------------------
@@ -783,7 +786,7 @@ had every switch to it open, and the standby bench's operating point failed
 at typical, with the logic's outputs still undefined at the operating point
 and the keepers' gates open between their switches. ct2b now has 1 MOhm to
 vb2, and the burst benches carry rshunt at 1e12 Ohm. The enable run was lengthened from
-12 us to 20 us, since the static turn-on now takes up to 13.2 us at
+12 us to 20 us, since the static turn-on now takes up to 12.1 us at
 slow_cold.
 
 Trapezoidal rule in the burst bench

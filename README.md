@@ -180,12 +180,9 @@ sideband reads -50.7 dBc at slow_cold, -51.2 at slow_hot, -51.6 at typ and
 
 ### Burst mode
 
-These figures come from `signoff sim signoff/gisvane.toml burst standby
---corner typ,slow_cold,slow_hot,fast_cold --samples 0`, run while designing
-on the circuits of this commit except the holds for en low, which came
-after and act only with en low (slow_cold ran with the final deck, the
-other corners with a static segment 5 us shorter). The core is extracted
-and the other blocks are on their schematics. The burst bench
+These figures come from the `signoff run signoff/gisvane.toml` that `make test`
+made in `.ci/run` on a clean clone of commit 460b67a, with the core
+extracted and the other blocks on their schematics. The burst bench
 runs code 3: the static turn-on and its carrier window, then off, warm,
 standby and one burst of 7.5 us. The control logic runs as its gate-level
 netlist in Icarus beside ngspice (d_cosim), and its own supply current is
@@ -194,24 +191,24 @@ not included.
 | Bench | Figure | typ | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
 | standby | standby supply current, clk running | 0.66 mA | 0.49 mA | 0.58 mA | 0.78 mA | at most 1 mA |
-| standby | off supply current, burst high, clk running | 0.93 uA | 0.47 uA | 1.01 uA | 1.25 uA | at most 15 uA |
+| standby | off supply current, burst high, clk running | 0.89 uA | 0.47 uA | 1.01 uA | 1.18 uA | at most 15 uA |
 | standby | ready after en | 12.09 us | 12.09 us | 12.09 us | 12.09 us | printed |
 | standby | vb1 at ready from its standby value | 0.000 mV | 0.001 mV | 0.001 mV | 0.001 mV | at most 2 mV |
-| standby | vb2 at ready from its standby value | 0.001 mV | 0.002 mV | 0.046 mV | 0.000 mV | at most 2 mV |
+| standby | vb2 at ready from its standby value | 0.001 mV | 0.007 mV | 0.126 mV | 0.000 mV | at most 2 mV |
 | burst | supply current rise, 10 % to 90 % | 0.99 us | 0.98 us | 1.04 us | 0.94 us | 0.5 to 3 us |
-| burst | largest supply-current change in one clk | 2.75 mA | 1.97 mA | 2.41 mA | 3.38 mA | at most 3 mA |
-| burst | output 10 % to 90 %, through the group steps | 0.75 us | 0.75 us | 0.77 us | 0.75 us | printed |
-| burst | output 4 us after tx against final | +0.033 dB | -0.100 dB | -0.113 dB | +0.001 dB | within 0.5 dB |
-| burst | on state against the static mode, code 3 | +0.122 dB | +0.111 dB | +0.183 dB | +0.340 dB | within 0.1 dB |
+| burst | largest supply-current change in one clk | 2.75 mA | 1.98 mA | 2.41 mA | 3.38 mA | at most 3 mA |
+| burst | output 10 % to 90 %, through the group steps | 0.76 us | 0.75 us | 0.77 us | 0.75 us | printed |
+| burst | output 4 us after tx against final | +0.029 dB | -0.101 dB | -0.137 dB | -0.002 dB | within 0.5 dB |
+| burst | on state against the static mode, code 3 | +0.080 dB | +0.105 dB | +0.026 dB | +0.338 dB | within 0.1 dB |
 | burst | output 4 us after tx falls | -91.9 dB | -82.7 dB | -82.4 dB | -100.6 dB | at most -40 dB |
-| burst | vb1 4 us after tx from its on value | 3.24 mV | 0.29 mV | 9.86 mV | 0.28 mV | at most 2 mV |
-| burst | vb2 4 us after tx from its on value | 0.55 mV | 0.52 mV | 1.04 mV | 0.00 mV | at most 2 mV |
-| burst | vdd1 from its on value, 4 us after each tx edge | 258 mV | 137 mV | 223 mV | 373 mV | at most 50 mV |
-| burst | highest vdd1 | 0.990 V | 0.912 V | 0.999 V | 1.088 V | printed (lv maximum 1.5 V) |
-| burst | supply current in the burst on state | 29.73 mA | 19.11 mA | 28.34 mA | 32.86 mA | printed |
-| burst | supply current in the static mode | 29.10 mA | 18.81 mA | 27.24 mA | 32.02 mA | printed |
-| burst | static turn-on, supply current within 1 % after en | 8.58 us | 13.21 us | 9.21 us | 7.96 us | printed |
-| burst | lowest vdd1 in the static turn-on after its set point | 0.862 V | 0.775 V | 0.767 V | 0.951 V | printed |
+| burst | vb1 4 us after tx from its on value | 3.24 mV | 0.29 mV | 9.88 mV | 0.28 mV | at most 2 mV |
+| burst | vb2 4 us after tx from its on value | 0.55 mV | 0.52 mV | 1.42 mV | 0.00 mV | at most 2 mV |
+| burst | vdd1 from its on value, 4 us after each tx edge | 258 mV | 137 mV | 224 mV | 373 mV | at most 50 mV |
+| burst | highest vdd1 | 1.070 V | 0.944 V | 1.019 V | 1.122 V | printed (lv maximum 1.5 V) |
+| burst | supply current in the burst on state | 29.73 mA | 19.11 mA | 28.33 mA | 32.86 mA | printed |
+| burst | supply current in the static mode | 29.20 mA | 18.82 mA | 27.80 mA | 32.07 mA | printed |
+| burst | static turn-on, supply current within 1 % after en | 8.33 us | 12.14 us | 10.27 us | 7.46 us | printed |
+| burst | lowest vdd1 in the static turn-on after its set point | 0.864 V | 0.778 V | 0.777 V | 0.950 V | printed |
 
 Four project rows are missed and listed in `signoff/pending`: vdd1 at the
 group steps, vb1 4 us after tx, the burst match and the largest clk step at
