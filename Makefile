@@ -10,7 +10,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 chain: venv
 	signoff sim $(SIGNOFF) chain --corner typ --samples 0
 
-test: venv extract pytest logic netlist cosim signoff
+# The unit tests run on one core beside the rest, and their log is printed at the end.
+test: venv extract
+	mkdir -p build
+	python3 -m pytest tests -q > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) logic netlist cosim signoff || status=1; \
+	wait $$tests || { echo "unit tests failed"; status=1; }; \
+	cat build/pytest.log; exit $$status
 
 venv: $(VENV)/.installed
 
@@ -93,7 +99,7 @@ supply_split: venv extract
 # the second run goes whatever the first returns, and the recipe fails if either did
 crossings: venv extract
 	status=0; \
-	signoff sim benches/design.toml sparam compression supply_tone startup startup_late loop chain \
+	signoff sim benches/design.toml sparam compression supply_tone startup startup_late loop chain standby \
 		--corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings || status=1; \
 	signoff sim benches/design.toml sparam compression supply_tone \
 		--corner $(COUPLING) --samples 0 -j 3 --out build/crossings_k || status=1; \

@@ -1,15 +1,19 @@
 * Gisvane burst bias: gate followers and hand-over switches
 
 * unity follower, nmos-input two-stage with Miller compensation
-* Its currents come from four replica-source fingers on pline. The pmos output
+* Its currents come from 4k replica-source fingers on pline. The pmos output
 * device has the load's current density, and the sink and tail are 8 um long
 * so that the sink copies nbias at the output's drain voltage. At 2 um the sink
 * ran 25 % high and left 0.8 mV of offset.
+* The bias branch scales with k, as the tail does: with one branch for a
+* follower of k = 8, the 20 pF of long gates on nbias took about 300 ns to
+* charge at fast_cold, so the stage-2 gates lagged the first ramp counts and
+* then caught up, a 3.4 mA step of the supply current in one clk.
 .subckt follower vdd vss pline en en_b in out ccw=36u k=1
-XMbias_src bias_drain pline vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-XMbias_en nbias en_b bias_drain vdd sg13_lv_pmos w=1u l=0.13u
+XMbias_src bias_drain pline vdd vdd sg13_lv_pmos w={24e-6*k} l=1u ng={4*k}
+XMbias_en nbias en_b bias_drain vdd sg13_lv_pmos w={1e-6*k} l=0.13u
 XMbias_rest bias_drain en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMnbias nbias nbias vss vss sg13_lv_nmos w=16u l=8u ng=2
+XMnbias nbias nbias vss vss sg13_lv_nmos w={16e-6*k} l=8u ng={2*k}
 
 * input pair, 50 um2 a device for offset
 XMtail tail nbias vss vss sg13_lv_nmos w={16e-6*k} l=8u ng={2*k}

@@ -70,11 +70,14 @@ XCbleed_fade bleed_gate vss cap_cmim w=73u l=73u
 * The ramp sinks 1/50 of the keepers' current from ffwd, and its diode
 * mirrors that into vdd1 beside the pass device, so the keepers' ramp brings
 * its own supply and the loop trims the rest. Short devices keep the mirror's
-* pole near 15 ns at the first count. The ratio is 53 and not 50 because the
-* source runs at about half its diode's Vds. In burst mode the diode idles at
-* about 2 uA, so the first count does not start the mirror from cut-off.
+* pole near 15 ns at the first count. The ratio is 45, under the 50 that would
+* match, so that the pass device still carries part of the on-state load at
+* every corner: at 53 the source gave more than the units draw at fast_cold,
+* vdd1 rose 90 mV out of regulation and the burst gain stood 0.28 dB above the
+* static mode's. In burst mode the diode idles at about 2 uA, so the first
+* count does not start the mirror from cut-off.
 XMff_diode ffwd ffwd src vdd sg13_lv_pmos w=48u l=0.3u ng=8
-XMff_source vdd1 ffwd src vdd sg13_lv_pmos w=2544u l=0.3u ng=424
+XMff_source vdd1 ffwd src vdd sg13_lv_pmos w=2160u l=0.3u ng=360
 XRff_idle ffwd ff_idle vss rhigh w=0.5u l=184u
 XMff_idle ff_idle lite vss vss sg13_lv_nmos w=1u l=0.13u
 

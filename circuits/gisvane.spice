@@ -134,7 +134,7 @@ XCgate2 vb2 vss cap_cmim w=164u l=164u
 XCmos2 vss vb2 vss vss sg13_lv_nmos w=8000u l=2u ng=800
 
 * burst ramp and the followers that hand the ramped gates back to vb1 and vb2
-Xramp vdd vss pline ramp4 ramp3 ramp2 ramp1 ramp0 gate2 gatek ffwd ramp
+Xramp vdd vss pline ramp4 ramp3 ramp2 ramp1 ramp0 fol_en gate2 gatek ffwd ramp
 Xburst vdd vss bias_en burst fol_en hand_in hand_out park pline gate2 gatek vb1 vb2 vb1c vbk ct2b
 + burst_bias
 

@@ -799,3 +799,110 @@ deck of the same circuit stopped at the same step with pin capacitances of
 tanks a little (see the entry on gear above), so the bench's carrier
 figures are ratios of windows in the same run: the settling, the match
 against the static window and the off ratio.
+
+The burst bench's carrier source
+--------------------------------
+
+The bench writes its carrier windows into one pwl vector, which it made with
+ngspice's ``vector(n)``. That counts from 0 to n - 1, so the vector did not
+start from zeros: the first pwl point put 1 V on both inputs at t = 0, falling
+to 0 V at the first window, and the last point, never written, ran the
+sources up towards several kV after the last window. The figures of the
+committed bench (``.ci/run`` of commit 4aaf1e0 and before) stood on windows
+that ended before the rise, and at typical the rerun from the same deck
+(``signoff sim signoff/gisvane.toml burst --corner typ``) read
+vb1 at 2.2 V and 96 mA of supply current in the last 90 ns only; the static
+turn-on ran with the common-mode ramp on its inputs. Both vectors are now
+zeros before they are written, and the last point is written.
+
+The same rerun took 7 min alone, with 47 000 time points: about 510 a
+microsecond wherever clk runs, since each edge of the pulse source is a
+breakpoint that costs about 16 steps, and about 2 700 a carrier window of
+23 cycles at 20 pwl points a cycle, since every pwl corner is a breakpoint
+too. A sine clock, which has no breakpoints, stopped with "time reversal in
+Icarus Shim VPI" at the ramp (the same command). A windowed sine carrier in a B
+source, which has none either, took 360 points a window but read the
+carrier 1.9 dB low against a pwl of 20 points a cycle, while a pwl of 8
+points a cycle with its amplitude raised by 1/sinc(1/8)^2 read 0.06 dB from
+it at 990 points (probe decks of the static mode at typical, not kept).
+The bench now uses 8 points a cycle.
+
+The static reference is taken in the same run, before clk starts: en at
+0.1 us at code 3, its window 16.9 us later, then code 0 with a window
+3.5 us and one 5 us after the change. A code change in the static mode is
+not current-neutral either (the supply current went from 29.2 to 31.2 mA
+and vdd1 dipped by 110 mV at typical, the same command), and the code-0 window 0.5 us
+after the change was still 0.15 dB from the one at 1.05 us. 3.5 us and 5 us
+after the change they agree within 0.001 dB at typical (static0_drift_db, the same
+command). An operating point in the static on state would have saved the
+turn-on, but the bridges from the logic read 0 at the operating point
+whatever out_undef says (a probe of the operating point alone), so
+the turn-on is simulated. After the static part, a burst at code 3 and, with
+the code set to 0 in standby, one at code 0. The bench took 8 min 12 s at
+typical alone.
+
+The first ramp counts at fast_cold
+----------------------------------
+
+The largest supply-current step in one clk read 3.38 mA at fast_cold: by clk
+periods the current rose 0.2, 1.6 and then 3.2 mA over the first three
+counts, a catch-up, since the stage-2 and keeper gates start from vss and
+reach their threshold only in the second or third clk. The runs
+(``signoff sim signoff/gisvane.toml burst --corner fast_cold``, one a
+change, each on the circuit before it):
+
+1. The stage-2 follower's bias branch scaled with its k of 8, as its tail
+   is, so that its 20 pF of long gates on nbias charge in about 60 ns in
+   place of 300 ns: 3.18 mA at code 3, 3.27 mA at code 0.
+2. A quarter DAC finger on gate2 from the unpark on, which holds it about
+   50 mV under the first count's level: 3.29 and 3.38 mA, since the keepers
+   still started from vss.
+3. The same quarter finger on the keeper diode: 2.88 and 2.93 mA.
+
+The circuit keeps all three. With the feed-forward of the next entry the
+bench read 2.80 mA at fast_cold and 2.15 mA at typical.
+
+The feed-forward ratio and the burst match
+------------------------------------------
+
+With the static reference settled (code-0 windows 1.5 us apart within
+0.0003 dB), the burst on state at code 3 still read 0.276 dB above the
+static mode at fast_cold, and 0.009 dB at code 0. vdd1 stood at 1.052 V in
+the burst on state against 0.960 V in the static mode: the ramp's mirrored
+source beside the pass device, at 53 times the keepers' copy, supplied more
+than the units draw at fast_cold and 1.32 V, so the loop lost vdd1. A probe
+that held vb1c on vb1 through the on state in place of the step follower
+read the same 0.276 dB, and one with the keepers returned through the
+core's stage-1 source (below) 0.272 dB. At a ratio of 45 the match reads
+0.013 dB at fast_cold and 0.018 dB at typical, and vdd1's largest distance
+from its on value fell from 414 to 228 mV at fast_cold and from 258 to
+211 mV at typical.
+
+Keepers through the core's stage-1 return
+-----------------------------------------
+
+Two probe decks of the whole circuit (not kept) tested the fix that the
+entry on group steps names. With only the keepers returned through the
+core's stage-1 common source node, vb1 4 us after tx read 0.43 mV at
+typical against 3.65 mV, but vdd1 moved 335 mV (code 3) and 428 mV (code 0),
+since the keeper diode of the ramp and the feed-forward copy then no longer
+saw the keepers' source. With those two on the same node as well, vb1 read
+0.56 mV and vdd1 166 mV and 136 mV at typical; at fast_cold vb1 read
+0.015 mV and vdd1 499 and 548 mV, with the ramp's feed-forward at the old
+ratio. What is left of vdd1 is the ramp itself (about 50 mV down at
+typical), the overshoot at the end of the ramp down (about 80 mV up) and a
+dip of about 150 mV at hand_out on the way down. Building it needs the
+core's stage-1 return brought out of the drawn core as a pin, and the core
+redrawn and extracted again; it is not built.
+
+The crossings with the burst blocks
+-----------------------------------
+
+``make crossings`` (its first half, with the standby bench added) on the circuit with the scaled follower bias and the
+gate2 finger, before the keeper finger and the ratio of 45: the burst off
+current read at most 5.59 uA at ff, 85 C and 1.32 V, the standby current
+at most 0.917 mA there, the sideband -49.8 dBc at the worst crossing
+(fast passives slow, 9.8 dB inside -40 dBc), vdd1's shift between full load
+and standby 7.75 mV at ff, 85 C and 1.08 V against about 7 mV, and ota1's
+headroom 43.0 mV at ss, 85 C, 1.08 V with fast passives, against 50 mV:
+the repair that DR39 asks for is not built.

@@ -1,4 +1,5 @@
-"""Burst figures from the burst bench: currents, ramp, bias settling and the carrier windows."""
+"""Burst figures from the burst bench: the static mode at codes 3 and 0, then a burst at code 3
+and one at code 0: currents, ramp, bias settling and the carrier windows."""
 
 import math
 from pathlib import Path
@@ -7,9 +8,9 @@ import numpy as np
 
 from waveform import (CARRIER, MeasureError, dbm, locate, numbers, read_wrdata, run, tone)
 
-TIME_KEYS = ("t_static_en", "t_static_off", "t_en", "t_tx", "t_tx_off", "clk_period", "clk_start",
-             "lead_cycles", "measured_cycles", "ramp_lead_cycles", "ramp_measured_cycles", "vdd",
-             "static_window", "settle_window", "final_window", "off_window")
+TIME_KEYS = ("t_static_en", "t_gain0", "t_static_off", "t_en", "t_tx", "t_tx_off", "t_tx0", "t_tx0_off", "clk_period",
+             "clk_start", "measured_cycles", "vdd")
+WINDOWS = ("static3", "static0_early", "static0", "settle3", "final3", "off3", "settle0", "final0", "off0")
 SETTLED_PERIODS = 8
 BURST_SPAN = 4e-6
 TURN_ON_BAND = 0.01
@@ -17,28 +18,39 @@ SETPOINT_BAND = 0.01
 
 
 def read_times(path):
-    """Key and value lines; ramp_window may repeat, every other key stands once."""
-    times = {"ramp_window": []}
+    """Key and value lines, and window lines (name, start, lead cycles); ramp windows may repeat."""
+    times, windows = {}, {"ramp": []}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         tokens = line.split()
         if not tokens:
             continue
+        where = f"{path}:{number}"
+        if tokens[0] == "window":
+            if len(tokens) != 4:
+                raise MeasureError(f"{where}: expected window, a name, a start and lead cycles")
+            name = tokens[1]
+            start, lead = numbers(tokens[2:], where)
+            if name == "ramp":
+                windows["ramp"].append((start, lead))
+            elif name in WINDOWS and name not in windows:
+                windows[name] = (start, lead)
+            else:
+                raise MeasureError(f"{where}: unexpected window {name!r}")
+            continue
         if len(tokens) != 2:
-            raise MeasureError(f"{path}:{number}: expected a key and a value")
+            raise MeasureError(f"{where}: expected a key and a value")
         key = tokens[0]
-        value = numbers(tokens[1:], f"{path}:{number}")[0]
-        if key == "ramp_window":
-            times[key].append(value)
-        elif key in TIME_KEYS and key not in times:
+        value = numbers(tokens[1:], where)[0]
+        if key in TIME_KEYS and key not in times:
             times[key] = value
         else:
-            raise MeasureError(f"{path}:{number}: unexpected key {key!r}")
-    missing = [key for key in TIME_KEYS if key not in times]
+            raise MeasureError(f"{where}: unexpected key {key!r}")
+    missing = [key for key in TIME_KEYS if key not in times] + [name for name in WINDOWS if name not in windows]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    if len(times["ramp_window"]) < 2:
+    if len(windows["ramp"]) < 2:
         raise MeasureError(f"{path}: fewer than two ramp windows")
-    return times
+    return times, windows
 
 
 def period_means(time, signal, start, stop, period):
@@ -86,16 +98,12 @@ def crossing(times_list, values, level):
     raise MeasureError(f"the output never rises through {level:g} V in the ramp windows")
 
 
-def window_amplitude(time, difference, start, lead, measured):
-    begin = start + lead / CARRIER
-    return abs(tone(time, difference, begin, begin + measured / CARRIER))
-
-
 def turn_on(time, current, vdd1, times):
-    """The static mode's turn-on: when the supply current stays within 1 % of its final
-    value (by clk periods), and the lowest vdd1 after it first reaches its set point."""
+    """The static mode's turn-on at code 3: when the supply current stays within 1 % of its final
+    value (by clk-period means, on the clk's grid before it runs), and the lowest vdd1 after it
+    first reaches its set point."""
     period = times["clk_period"]
-    start, stop = times["t_static_en"], times["t_static_off"]
+    start, stop = times["t_static_en"], times["t_gain0"]
     final = settled(time, current, times, stop)
     starts, means = period_means(time, current, clock_edge(times, start), clock_edge(times, stop) - period,
                                  period)
@@ -103,7 +111,7 @@ def turn_on(time, current, vdd1, times):
     if outside.size == 0:
         raise MeasureError("the supply current is within its final band from the enable edge")
     if outside[-1] >= len(means) - SETTLED_PERIODS:
-        raise MeasureError("the static turn-on has not settled before en falls")
+        raise MeasureError("the static turn-on has not settled before the code changes")
     settled_at = starts[outside[-1]] + period
     setpoint = settled(time, vdd1, times, stop)
     reached = first_rise(time, vdd1, setpoint * (1 - SETPOINT_BAND), start)
@@ -111,88 +119,115 @@ def turn_on(time, current, vdd1, times):
     return final, (settled_at - start) * 1e6, float(np.min(vdd1[after]))
 
 
+def window_amplitude(time, difference, window, measured):
+    start, lead = window
+    begin = start + lead / CARRIER
+    return abs(tone(time, difference, begin, begin + measured / CARRIER))
+
+
+def burst_figures(time, current, vdd1, vb1, vb2, difference, times, windows, t_tx, t_off, code, static,
+                  standby_current, measured):
+    """One burst's figures, named with its code: settling, match, off, currents, bias and vdd1."""
+    period = times["clk_period"]
+    on_current = settled(time, current, times, t_off)
+    figures = {f"on{code}_current_ma": on_current * 1e3}
+    for name, net in (("vb1", vb1), ("vb2", vb2)):
+        on = settled(time, net, times, t_off)
+        figures[f"{name}_burst{code}_mv"] = abs(np.interp(t_tx + BURST_SPAN, time, net) - on) * 1e3
+
+    # supply current per clk period through both ramps, 4 us from each edge of tx
+    starts, means = period_means(time, current, clock_edge(times, t_tx) - period,
+                                 clock_edge(times, t_off + BURST_SPAN), period)
+    step_ends = starts[1:]
+    in_span = ((step_ends >= t_tx) & (step_ends < t_tx + BURST_SPAN)) | (step_ends >= t_off)
+    figures[f"clk_step{code}_ma"] = float(np.max(np.abs(np.diff(means))[in_span])) * 1e3
+    span = on_current - standby_current
+    if span <= 0:
+        raise MeasureError(f"code {code}: the supply current in the on state is not above standby")
+    rising = (starts >= t_tx - period) & (starts < t_tx + BURST_SPAN)
+    centres = starts[rising] + period / 2
+    rise_start = crossing(centres, means[rising], standby_current + 0.1 * span)
+    rise_stop = crossing(centres, means[rising], standby_current + 0.9 * span)
+    figures[f"rise{code}_us"] = (rise_stop - rise_start) * 1e6
+
+    # vdd1 against its on-state value, from tx and from tx falling, 4 us each
+    vdd1_on = settled(time, vdd1, times, t_off)
+    inside = ((time >= t_tx) & (time <= t_tx + BURST_SPAN)) | ((time >= t_off) & (time <= t_off + BURST_SPAN))
+    if time[-1] < t_off + BURST_SPAN:
+        raise MeasureError(f"code {code}: the run stops before 4 us after tx falls")
+    figures[f"vdd1_deviation{code}_mv"] = float(np.max(np.abs(vdd1[inside] - vdd1_on))) * 1e3
+
+    # carrier windows
+    final = window_amplitude(time, difference, windows[f"final{code}"], measured)
+    settle = window_amplitude(time, difference, windows[f"settle{code}"], measured)
+    off = window_amplitude(time, difference, windows[f"off{code}"], measured)
+    if final <= 0:
+        raise MeasureError(f"code {code}: no carrier at the output in the on state")
+    figures[f"output{code}_dbm"] = dbm(final)
+    figures[f"settle{code}_db"] = 20 * math.log10(settle / final)
+    figures[f"match{code}_db"] = 20 * math.log10(final / static)
+    figures[f"off{code}_db"] = 20 * math.log10(max(off, 1e-12) / final)
+    return figures, final
+
+
 def measure(argv):
     folder, path = locate(argv, "burst.txt")
-    times = read_times(folder / "burst_times.txt")
+    times, windows = read_times(folder / "burst_times.txt")
     time, (outp, outn, supply, vdd1, vb1, vb2, ready) = read_wrdata(path, 8, repeats=True)
-    period = times["clk_period"]
-    t_en, t_tx, t_off = times["t_en"], times["t_tx"], times["t_tx_off"]
-    if not times["t_static_en"] < times["t_static_off"] < t_en < t_tx < t_off:
-        raise MeasureError("burst_times.txt: expected t_static_en < t_static_off < t_en < t_tx < t_tx_off")
+    order = ("t_static_en", "t_gain0", "t_static_off", "t_en", "t_tx", "t_tx_off", "t_tx0", "t_tx0_off")
+    if not all(times[a] < times[b] for a, b in zip(order, order[1:])):
+        raise MeasureError("burst_times.txt: the times are not in the order " + ", ".join(order))
+    t_en, t_tx = times["t_en"], times["t_tx"]
+    measured = times["measured_cycles"]
 
     # ngspice gives the current into the source's positive terminal
     current = -supply
+    difference = outp - outn
 
-    # off current from the start, the static turn-on, then standby and on in the burst
-    off_current = settled(time, current, times, times["t_static_en"])
+    # the static mode: its turn-on at code 3, then code 0
     static_current, turn_on_us, vdd1_low = turn_on(time, current, vdd1, times)
-    standby_current = settled(time, current, times, t_tx)
-    on_current = settled(time, current, times, t_off)
-    figures = {"off_current_ua": off_current * 1e6, "static_current_ma": static_current * 1e3,
-               "en_turn_on_us": turn_on_us, "vdd1_static_low_v": vdd1_low,
-               "standby_current_ma": standby_current * 1e3, "on_current_ma": on_current * 1e3}
+    figures = {"static_current_ma": static_current * 1e3, "en_turn_on_us": turn_on_us,
+               "vdd1_static_low_v": vdd1_low}
+    statics = {}
+    for name in ("static3", "static0_early", "static0"):
+        statics[name] = window_amplitude(time, difference, windows[name], measured)
+        if statics[name] <= 0:
+            raise MeasureError(f"no carrier at the output in the {name} window")
+    figures["static3_dbm"] = dbm(statics["static3"])
+    figures["static0_dbm"] = dbm(statics["static0"])
+    figures["static0_drift_db"] = 20 * math.log10(statics["static0"] / statics["static0_early"])
 
     # ready, and the bias nets against their settled standby values
+    standby_current = settled(time, current, times, t_tx)
+    figures["standby_current_ma"] = standby_current * 1e3
     ready_time = first_rise(time, ready, times["vdd"] / 2, t_en)
     if ready_time >= t_tx:
         raise MeasureError(f"ready rises at {ready_time:g} s, after tx")
     figures["ready_us"] = (ready_time - t_en) * 1e6
     for name, net in (("vb1", vb1), ("vb2", vb2)):
         standby = settled(time, net, times, t_tx)
-        on = settled(time, net, times, t_off)
         figures[f"{name}_ready_mv"] = abs(np.interp(ready_time, time, net) - standby) * 1e3
-        figures[f"{name}_burst_mv"] = abs(np.interp(t_tx + BURST_SPAN, time, net) - on) * 1e3
 
-    # supply current per clk period through both ramps
-    starts, means = period_means(time, current, clock_edge(times, t_tx) - period,
-                                 time[-1] - period, period)
-    rising = (starts >= t_tx - period) & (starts < t_tx + BURST_SPAN)
-    falling = starts >= t_off - period
-    steps = np.abs(np.diff(means))
-    step_ends = starts[1:]
-    in_span = ((step_ends >= t_tx) & (step_ends < t_tx + BURST_SPAN)) | (step_ends >= t_off)
-    figures["clk_step_ma"] = float(np.max(steps[in_span])) * 1e3
-    span = on_current - standby_current
-    if span <= 0:
-        raise MeasureError("the supply current in the on state is not above standby")
-    centres = starts[rising] + period / 2
-    ramp = means[rising]
-    rise_start = crossing(centres, ramp, standby_current + 0.1 * span)
-    rise_stop = crossing(centres, ramp, standby_current + 0.9 * span)
-    figures["rise_us"] = (rise_stop - rise_start) * 1e6
-    if not np.any(falling):
-        raise MeasureError("no clk periods after tx falls")
-
-    # vdd1 against its on-state value, from tx and from tx falling, 4 us each
-    vdd1_on = settled(time, vdd1, times, t_off)
-    inside = ((time >= t_tx) & (time <= t_tx + BURST_SPAN)) | ((time >= t_off) & (time <= t_off + BURST_SPAN))
-    if time[-1] < t_off + BURST_SPAN:
-        raise MeasureError("the run stops before 4 us after tx falls")
-    figures["vdd1_deviation_mv"] = float(np.max(np.abs(vdd1[inside] - vdd1_on))) * 1e3
+    # the two bursts
+    burst3, final3 = burst_figures(time, current, vdd1, vb1, vb2, difference, times, windows, t_tx,
+                                   times["t_tx_off"], 3, statics["static3"], standby_current, measured)
+    standby0 = settled(time, current, times, times["t_tx0"])
+    burst0, _ = burst_figures(time, current, vdd1, vb1, vb2, difference, times, windows, times["t_tx0"],
+                              times["t_tx0_off"], 0, statics["static0"], standby0, measured)
+    figures.update(burst3)
+    figures.update(burst0)
+    for name in ("vb1_burst", "vb2_burst", "vdd1_deviation", "clk_step"):
+        unit = "ma" if name == "clk_step" else "mv"
+        figures[f"{name}_{unit}"] = max(burst3[f"{name}3_{unit}"], burst0[f"{name}0_{unit}"])
     figures["vdd1_peak_v"] = float(np.max(vdd1))
 
-    # carrier windows
-    difference = outp - outn
-    lead, measured = times["lead_cycles"], times["measured_cycles"]
-    final = window_amplitude(time, difference, times["final_window"], lead, measured)
-    settle = window_amplitude(time, difference, times["settle_window"], lead, measured)
-    off = window_amplitude(time, difference, times["off_window"], lead, measured)
-    static = window_amplitude(time, difference, times["static_window"], lead, measured)
-    if final <= 0 or static <= 0:
-        raise MeasureError("no carrier at the output in the on state")
-    figures["output_dbm"] = dbm(final)
-    figures["settle_db"] = 20 * math.log10(settle / final)
-    figures["match_db"] = 20 * math.log10(final / static)
-    figures["off_db"] = 20 * math.log10(max(off, 1e-12) / final)
-
-    # the ramp's output time, 10 % to 90 % of the final amplitude, through the short windows
-    ramp_lead, ramp_measured = times["ramp_lead_cycles"], times["ramp_measured_cycles"]
+    # the ramp's output time at code 3, 10 % to 90 % of the final amplitude, through the short windows
     ramp_times, ramp_values = [], []
-    for start in times["ramp_window"]:
-        ramp_times.append(start + (ramp_lead + ramp_measured / 2) / CARRIER)
-        ramp_values.append(window_amplitude(time, difference, start, ramp_lead, ramp_measured))
-    output_start = crossing(ramp_times, ramp_values, 0.1 * final)
-    output_stop = crossing(ramp_times, ramp_values, 0.9 * final)
+    for start, lead in windows["ramp"]:
+        ramp_times.append(start + (lead + measured / 2) / CARRIER)
+        ramp_values.append(window_amplitude(time, difference, (start, lead), measured))
+    output_start = crossing(ramp_times, ramp_values, 0.1 * final3)
+    output_stop = crossing(ramp_times, ramp_values, 0.9 * final3)
     figures["ramp_output_us"] = (output_stop - output_start) * 1e6
     figures["output_start_us"] = (output_start - t_tx) * 1e6
     return figures

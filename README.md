@@ -161,10 +161,14 @@ ff, 85 C, 1.32 V, which the specification holds at typical only. On commit
 a2c9775 two project rows missed at crossings: ota1's headroom (40 mV at
 ss, 85 C, 1.08 V with fast passives) and the off current at ff, 85 C
 (15.9 uA at 1.08 V, 24.4 uA at 1.32 V, the pass device's leakage). With the
-series switch above the pass device and ota1's wider output branch, a
-start-up run at the two ff, 85 C crossings read 9.7 and 11.9 uA and a loop
-run read 43 mV of ota1 headroom, both with an earlier version of the burst
-feed; `make crossings` was not rerun on this commit. The results are in
+series switch above the pass device and ota1's wider output branch,
+`make crossings` (its first half, which now runs the standby bench too,
+schematic blocks and the extracted core, on the burst blocks before the
+keeper pre-bias finger and the feed-forward ratio of 45) read an off
+current of at most 6.3 uA with en low and 5.6 uA with burst high at the
+ff, 85 C crossings, and a sideband of -49.8 dBc at worst (fast passives
+slow). ota1's headroom still reads 43.0 mV at ss, 85 C, 1.08 V with fast
+passives, listed in `signoff/pending`. The results are in
 doc/design_notes.rst, and the table by k is in the datasheet.
 
 The datasheet (doc/datasheet.rst) opens with the error budget and holds
@@ -180,39 +184,46 @@ sideband reads -50.7 dBc at slow_cold, -51.2 at slow_hot, -51.6 at typ and
 
 ### Burst mode
 
-These figures come from the `signoff run signoff/gisvane.toml` that `make test`
-made in `.ci/run` on a clean clone of commit 460b67a, with the core
-extracted and the other blocks on their schematics. The burst bench
-runs code 3: the static turn-on and its carrier window, then off, warm,
-standby and one burst of 7.5 us. The control logic runs as its gate-level
-netlist in Icarus beside ngspice (d_cosim), and its own supply current is
-not included.
+These figures come from design runs on the circuit of this commit,
+`signoff sim signoff/gisvane.toml burst standby --corner ... --samples 0`
+(slow_cold's burst run after the operating-point fix of the burst deck),
+with the core extracted and the other blocks on their schematics. The
+`.ci/run` of each commit prints the same figures. The burst bench runs the
+static mode at code 3 from en (its turn-on and a carrier window), then
+code 0, then off, warm, standby, a burst of 7.5 us at code 3 and, with the
+code set to 0 in standby, a burst of 5.5 us at code 0. The control logic
+runs as its gate-level netlist in Icarus beside ngspice (d_cosim), and its
+own supply current is not included.
 
 | Bench | Figure | typ | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
 | standby | standby supply current, clk running | 0.66 mA | 0.49 mA | 0.58 mA | 0.78 mA | at most 1 mA |
-| standby | off supply current, burst high, clk running | 0.89 uA | 0.47 uA | 1.01 uA | 1.18 uA | at most 15 uA |
+| standby | off supply current, burst high, clk running | 0.89 uA | 0.47 uA | 1.00 uA | 1.18 uA | at most 15 uA |
 | standby | ready after en | 12.09 us | 12.09 us | 12.09 us | 12.09 us | printed |
 | standby | vb1 at ready from its standby value | 0.000 mV | 0.001 mV | 0.001 mV | 0.001 mV | at most 2 mV |
 | standby | vb2 at ready from its standby value | 0.001 mV | 0.007 mV | 0.126 mV | 0.000 mV | at most 2 mV |
-| burst | supply current rise, 10 % to 90 % | 0.99 us | 0.98 us | 1.04 us | 0.94 us | 0.5 to 3 us |
-| burst | largest supply-current change in one clk | 2.75 mA | 1.98 mA | 2.41 mA | 3.38 mA | at most 3 mA |
-| burst | output 10 % to 90 %, through the group steps | 0.76 us | 0.75 us | 0.77 us | 0.75 us | printed |
-| burst | output 4 us after tx against final | +0.029 dB | -0.101 dB | -0.137 dB | -0.002 dB | within 0.5 dB |
-| burst | on state against the static mode, code 3 | +0.080 dB | +0.105 dB | +0.026 dB | +0.338 dB | within 0.1 dB |
-| burst | output 4 us after tx falls | -91.9 dB | -82.7 dB | -82.4 dB | -100.6 dB | at most -40 dB |
-| burst | vb1 4 us after tx from its on value | 3.24 mV | 0.29 mV | 9.88 mV | 0.28 mV | at most 2 mV |
-| burst | vb2 4 us after tx from its on value | 0.55 mV | 0.52 mV | 1.42 mV | 0.00 mV | at most 2 mV |
-| burst | vdd1 from its on value, 4 us after each tx edge | 258 mV | 137 mV | 224 mV | 373 mV | at most 50 mV |
-| burst | highest vdd1 | 1.070 V | 0.944 V | 1.019 V | 1.122 V | printed (lv maximum 1.5 V) |
-| burst | supply current in the burst on state | 29.73 mA | 19.11 mA | 28.33 mA | 32.86 mA | printed |
-| burst | supply current in the static mode | 29.20 mA | 18.82 mA | 27.80 mA | 32.07 mA | printed |
-| burst | static turn-on, supply current within 1 % after en | 8.33 us | 12.14 us | 10.27 us | 7.46 us | printed |
-| burst | lowest vdd1 in the static turn-on after its set point | 0.864 V | 0.778 V | 0.777 V | 0.950 V | printed |
+| burst | supply current rise, 10 % to 90 %, code 3 / code 0 | 1.04 / 1.08 us | 1.07 / 1.10 us | 1.12 / 1.16 us | 0.98 / 1.02 us | 0.5 to 3 us |
+| burst | largest supply-current change in one clk, both codes | 2.15 mA | 1.42 mA | 1.90 mA | 2.80 mA | at most 3 mA |
+| burst | output 10 % to 90 %, through the group steps, code 3 | 0.76 us | 0.76 us | 0.77 us | 0.75 us | printed |
+| burst | output 4 us after tx against final, code 3 | +0.070 dB | -0.098 dB | -0.226 dB | +0.153 dB | within 0.5 dB |
+| burst | output 4 us after tx against final, code 0 | -0.016 dB | -0.029 dB | -0.074 dB | +0.002 dB | within 0.5 dB |
+| burst | on state against the static mode, code 3 | +0.018 dB | +0.010 dB | -0.007 dB | +0.013 dB | within 0.1 dB |
+| burst | on state against the static mode, code 0 | +0.008 dB | +0.003 dB | -0.006 dB | +0.009 dB | within 0.1 dB |
+| burst | output 4 us after tx falls, code 3 / code 0 | -91.2 / -74.1 dB | -82.3 / -64.6 dB | -81.8 / -65.3 dB | -92.9 / -75.8 dB | at most -40 dB |
+| burst | vb1 4 us after tx from its on value, code 3 / code 0 | 3.66 / 0.01 mV | 0.21 / 0.06 mV | 10.37 / 0.25 mV | 1.03 / 0.00 mV | at most 2 mV |
+| burst | vb2 4 us after tx from its on value, worse code | 0.53 mV | 0.43 mV | 1.35 mV | 0.13 mV | at most 2 mV |
+| burst | vdd1 from its on value, 4 us after each tx edge, code 3 / code 0 | 211 / 211 mV | 192 / 193 mV | 263 / 262 mV | 228 / 166 mV | at most 50 mV |
+| burst | highest vdd1 | 1.088 V | 0.980 V | 1.046 V | 1.134 V | printed (lv maximum 1.5 V) |
+| burst | supply current in the burst on state, code 3 | 29.78 mA | 19.16 mA | 28.44 mA | 32.60 mA | printed |
+| burst | supply current in the static mode, code 3 | 29.35 mA | 19.00 mA | 28.02 mA | 32.18 mA | printed |
+| burst | static code-0 window 3.5 us against 5 us after the change | -0.001 dB | -0.003 dB | -0.006 dB | -0.000 dB | printed |
+| burst | static turn-on, supply current within 1 % after en | 8.40 us | 12.27 us | 10.21 us | 7.52 us | printed |
+| burst | lowest vdd1 in the static turn-on after its set point | 0.863 V | 0.778 V | 0.777 V | 0.950 V | printed |
 
-Four project rows are missed and listed in `signoff/pending`: vdd1 at the
-group steps, vb1 4 us after tx, the burst match and the largest clk step at
-fast_cold. Why, and what was tried, is in doc/design_notes.rst.
+Two project rows are missed and listed in `signoff/pending`: vdd1 through
+the ramp and the group steps (with its attempts recorded in the row) and vb1
+4 us after tx at typical and slow_hot. Why, and what was tried, is in
+doc/design_notes.rst.
 
 ## Commands
 
