@@ -34,7 +34,9 @@ Cpa out_p out_n 200f
 .control
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 0 10u 0
+* the operating point falls back on a transient of 10 us in steps of 100 ns; with
+* steps of 0 it failed at slow_cold with a keeper left on in standby
+optran 1 1 1 100n 10u 0
 echo "t_en 1e-6" > standby_times.txt
 echo "clk_period 62.5e-9" >> standby_times.txt
 echo "clk_start 20e-9" >> standby_times.txt
