@@ -366,6 +366,17 @@ code's gain and stage 2 after it, so each code compresses at its own input
 level (DR12). g_on is 0 while bias_en is low, and after it rises stays 0
 for t_delay and then rises as 1 - exp(-(t - t_delay)/tau).
 
+The model sits on the chip's pins (en, gain1, gain0, burst, tx, clk) and
+runs the control logic's own RTL inside it, rtl/control.sv with the kit's
+clock gate, so the static decode and the burst sequencer are the chip's.
+In burst mode the stage-1 groups that are on pick G(code) as in the static
+mode, the output is scaled by sqrt(ramp/22) while the stage-2 follower is
+on, since its gain follows gm and the ramp is linear in current, and the
+output is zero while stage 2 is parked or no group is on. settled then also
+waits for the sequencer's ON state. model/burst_tb.sv runs one burst at a
+gain code and prints ready's delay after en and the gain's rise, settling
+and fall around tx.
+
 The model bench (``measure/model_bench.py``, a command bench of
 signoff/gisvane.toml) does this at every corner. It runs four ngspice decks
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two at a time:

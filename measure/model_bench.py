@@ -30,6 +30,8 @@ DECKS = {
 BIAS_NODES = ("vdd1", "vb1", "vb2")
 HOLD_TOLERANCE = 1e-4
 STATIC_TOLERANCE_PCT = 5.0
+MODEL_SOURCES = ("model/gisvane_model.sv", "rtl/control.sv", "rtl/sequencer.sv", "rtl/gain_ctrl.sv")
+KIT_CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op"
                     r"|no such command|Unable to open|Undefined parameter|failed!", re.I | re.M)
 
@@ -191,14 +193,27 @@ def fit(folder, vdd):
     return values, transistor
 
 
+def kit_cells():
+    """The kit's Verilog cell models, which the model's clock gate comes from."""
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    paths = [folder / name for name in KIT_CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise MeasureError(f"no kit cell models {', '.join(missing)}")
+    return paths
+
+
 def run_model(folder, testbench, parameters, *plusargs):
     """Build a testbench of the model in Icarus, run it in folder and return what it printed."""
     folder = Path(folder).resolve()
     name = Path(testbench).stem
     binary = folder / f"{name}.vvp"
-    sources = [ROOT / testbench, ROOT / "model/gisvane_model.sv", ROOT / "rtl/gain_ctrl.sv"]
+    sources = [ROOT / testbench, *(ROOT / source for source in MODEL_SOURCES)]
+    libraries = [word for path in kit_cells() for word in ("-l", str(path))]
     build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary),
-                            *map(str, sources)], capture_output=True, text=True)
+                            *map(str, sources), *libraries], capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={Path(parameters).resolve()}", *plusargs],

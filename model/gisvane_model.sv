@@ -1,9 +1,10 @@
 // Real-number model of the Gisvane amplifier on the complex envelope at 2.44 GHz.
 // The input is compressed by stage 1, scaled by the ABCD cascade gain of the
-// selected code and by the supply, and compressed again by stage 2. After bias_en
-// rises the output stays off for t_delay and then ramps in with time constant tau,
-// and it drops to zero at once when bias_en falls. The parameters are read at time 0
-// from the file named by +model_params=FILE.
+// selected code and by the supply, and compressed again by stage 2. The chip's own
+// control logic decodes the pins, so in burst mode the groups and the stage-2 ramp
+// come from the sequencer's RTL. After bias_en rises the output stays off for t_delay
+// and then ramps in with time constant tau, and it drops to zero at once when bias_en
+// falls. The parameters are read at time 0 from the file named by +model_params=FILE.
 //
 // The supply term's sensitivity falls with the frequency of the ripple on vdd,
 // because the bias loops and the decoupling hold the bias nodes against fast
@@ -15,8 +16,12 @@
 module gisvane_model #(
   parameter real STEP = 1.0  // turn-on update step, ns
 ) (
-  input  logic       bias_en,
-  input  logic [3:0] grp_on,
+  input  logic       en,
+  input  logic       gain1,
+  input  logic       gain0,
+  input  logic       burst,
+  input  logic       tx,
+  input  logic       clk,
   input  real        vdd,
   input  real        in_re,
   input  real        in_im,
@@ -24,13 +29,32 @@ module gisvane_model #(
   output real        out_im,
   output logic [1:0] code,
   output logic       active,
-  output logic       settled
+  output logic       settled,
+  output logic       ready
 );
 
   localparam int COUNT = 58;
   localparam int SECTIONS = 2;
   localparam real PI = 3.14159265358979323846;
   localparam real SETTLED_V = 1e-12;
+  localparam real RAMP_TOP = 22.0;
+  localparam logic [2:0] SEQUENCER_ON = 3'b110;
+
+  // control logic
+  logic       bias_en, fol_en;
+  logic [3:0] grp_on, grp_off;
+  logic [4:0] ramp_count;
+  logic [2:0] sequencer_state;
+
+  control control_logic (
+    .en(en), .gain1(gain1), .gain0(gain0), .burst(burst), .tx(tx), .clk(clk),
+    .grp_on(grp_on), .grp_off(grp_off), .keep_on(), .keep_off(),
+    .bias_en(bias_en), .park(), .lite(), .fol_en(fol_en),
+    .hand_in(), .hand_out(), .ramp(ramp_count), .ready(ready)
+  );
+
+  // The sequencer has no state port, so we read its state through the hierarchy.
+  assign sequencer_state = control_logic.state;
 
   // parameter file
   string names [COUNT];
@@ -364,12 +388,22 @@ module gisvane_model #(
     supply_ticks++;
   end
 
-  // An illegal group pattern with bias_en high gives zero output, code 0 and
-  // active low, while settled still follows the bias turn-on.
-  always @(bias_en, grp_on, vdd, in_re, in_im, g_on, loaded, supply_ticks) begin : envelope
+  // Stage 2's gain follows its gm, and the burst ramp is linear in current, so
+  // the stage-2 factor goes as the square root of the ramp count. A parked
+  // stage 2 passes nothing. An unknown mode or ramp gives zero as well.
+  function automatic real stage2_factor(input logic mode, input logic follower, input logic [4:0] count);
+    if (mode === 1'b0) return 1.0;
+    if (mode !== 1'b1 || follower !== 1'b1 || (^count) === 1'bx) return 0.0;
+    return $sqrt(count / RAMP_TOP);
+  endfunction
+
+  // An illegal group pattern with bias_en high, none on included, gives zero
+  // output, code 0 and active low, while settled still follows the bias turn-on.
+  always @(bias_en, grp_on, burst, fol_en, ramp_count, sequencer_state, vdd, in_re, in_im, g_on, loaded,
+           supply_ticks) begin : envelope
     logic [1:0] level;
-    logic       legal;
-    real        amplitude, supply, magnitude, phase, k_re, k_im, u_re, u_im, w_re, w_im, v_re, v_im;
+    logic       legal, steady;
+    real        amplitude, supply, magnitude, phase, drive, k_re, k_im, u_re, u_im, w_re, w_im, v_re, v_im;
 
     advance_supply();
 
@@ -383,9 +417,11 @@ module gisvane_model #(
       default: legal = 1'b0;
     endcase
 
+    steady = burst === 1'b0 || (burst === 1'b1 && sequencer_state === SEQUENCER_ON);
     active = loaded && bias_en === 1'b1 && legal;
-    settled = loaded && bias_en === 1'b1 && g_on >= 0.99;
+    settled = loaded && bias_en === 1'b1 && g_on >= 0.99 && steady;
     code = active ? level : 2'd0;
+    drive = stage2_factor(burst, fol_en, ramp_count);
 
     if (active) begin
       // stage 1
@@ -408,7 +444,7 @@ module gisvane_model #(
 
       // stage 2
       amplitude = $sqrt(v_re * v_re + v_im * v_im);
-      polar(g_on * rapp(amplitude, a2, p2), am_pm(amplitude, a2, phimax2), k_re, k_im);
+      polar(drive * g_on * rapp(amplitude, a2, p2), am_pm(amplitude, a2, phimax2), k_re, k_im);
       cmul(v_re, v_im, k_re, k_im, out_re, out_im);
     end else begin
       out_re = 0.0;

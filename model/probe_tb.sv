@@ -1,4 +1,4 @@
-// Probe of the model through gain_ctrl for the parameter fit
+// Probe of the model in static mode for the parameter fit
 `timescale 1ns / 1ps
 
 module probe_tb;
@@ -18,7 +18,7 @@ module probe_tb;
     // The points are static, so the supply sections settle on the new vdd first.
     wait (model.supply_settled == 1'b1);
     if (active !== 1'b1 || code !== level[1:0])
-      $fatal(1, "probe: code %0d not active (active=%b code=%b grp_on=%b)", level, active, code, grp_on);
+      $fatal(1, "probe: code %0d not active (active=%b code=%b grp_on=%b)", level, active, code, model.grp_on);
     if (!model.is_finite(out_re) || !model.is_finite(out_im))
       $fatal(1, "probe: output not finite at code %0d, %g V, vdd %g V", level, amplitude, supply);
   endtask
@@ -33,7 +33,7 @@ module probe_tb;
     int file, number, level;
     real amplitude, supply, rise, phase;
 
-    {en, gain1, gain0} = 3'b000;
+    {en, gain1, gain0, burst, tx, clk} = 6'b000000;
 
     if (!$value$plusargs("points=%s", path)) $fatal(1, "probe: no points file, give +points=FILE");
     file = $fopen(path, "r");

@@ -36,7 +36,7 @@ module sideband_tb;
     real carrier_re, carrier_im, lower_re, lower_im, upper_re, upper_im;
     real step, angle, carrier;
 
-    {en, gain1, gain0} = 3'b011;
+    {en, gain1, gain0, burst, tx, clk} = 6'b011000;
     wait (model.loaded);
     vdd = model.vdd0;
     en = 1'b1;

@@ -26,8 +26,10 @@ done
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 [[ -f $kit/sg13g2_stdcell.v ]] || fail "no kit cell models in $kit"
 
-sources=(model/gisvane_model.sv rtl/gain_ctrl.sv)
 control=(rtl/control.sv rtl/sequencer.sv rtl/gain_ctrl.sv)
+sources=(model/gisvane_model.sv "${control[@]}")
+cells_icarus=(-l "$kit/sg13g2_stdcell.v" -l "$kit/sg13g2_udp.v")
+cells_verilator=(-Wno-SPECIFYIGN -v "$kit/sg13g2_stdcell.v" -v "$kit/sg13g2_udp.v")
 plusargs=("+model_params=$params" "+expected=$expected")
 
 # The count line must be there exactly once, because a bench that stops early
@@ -49,14 +51,15 @@ run() {
 }
 
 # Icarus
-run "$work/icarus_build.log" iverilog -g2012 -I model -o "$work/logic_icarus" tests/cases/logic_tb.sv "${sources[@]}"
+run "$work/icarus_build.log" iverilog -g2012 -I model -o "$work/logic_icarus" tests/cases/logic_tb.sv "${sources[@]}" \
+  "${cells_icarus[@]}"
 run "$work/icarus.log" vvp -n "$work/logic_icarus" "${plusargs[@]}"
 failures_icarus=$(count "$work/icarus.log" "checks [0-9]+ failed")
 
 # Verilator
 run "$work/verilator_build.log" verilator --binary --timing --no-sched-zero-delay -j 2 \
   --timescale 1ns/1ps -Imodel -Mdir "$work/verilator" --top-module logic_tb -o logic_tb \
-  tests/cases/logic_tb.sv "${sources[@]}"
+  tests/cases/logic_tb.sv "${sources[@]}" "${cells_verilator[@]}"
 grep -q -e " -c -o " "$work/verilator_build.log" || fail "no compiler lines in the Verilator build log"
 if grep -q -e "-march=native" "$work/verilator_build.log"; then
   fail "the Verilator build compiles with -march=native"
@@ -66,13 +69,13 @@ failures_verilator=$(count "$work/verilator.log" "checks [0-9]+ failed")
 
 # control top, with the kit's models of the clock gate and flip-flops
 run "$work/sequencer_icarus_build.log" iverilog -g2012 -o "$work/sequencer_icarus" \
-  tests/cases/sequencer_tb.sv "${control[@]}" -l "$kit/sg13g2_stdcell.v" -l "$kit/sg13g2_udp.v"
+  tests/cases/sequencer_tb.sv "${control[@]}" "${cells_icarus[@]}"
 run "$work/sequencer_icarus.log" vvp -n "$work/sequencer_icarus"
 sequencer_icarus=$(count "$work/sequencer_icarus.log" "checks [0-9]+ failed")
 
 run "$work/sequencer_verilator_build.log" verilator --binary --timing --no-sched-zero-delay -j 2 \
-  --timescale 1ns/1ps -Wno-SPECIFYIGN -Mdir "$work/sequencer_verilator" --top-module sequencer_tb \
-  -o sequencer_tb tests/cases/sequencer_tb.sv "${control[@]}" -v "$kit/sg13g2_stdcell.v" -v "$kit/sg13g2_udp.v"
+  --timescale 1ns/1ps -Mdir "$work/sequencer_verilator" --top-module sequencer_tb \
+  -o sequencer_tb tests/cases/sequencer_tb.sv "${control[@]}" "${cells_verilator[@]}"
 if grep -q -e "-march=native" "$work/sequencer_verilator_build.log"; then
   fail "the Verilator build compiles with -march=native"
 fi
@@ -81,7 +84,7 @@ sequencer_verilator=$(count "$work/sequencer_verilator.log" "checks [0-9]+ faile
 
 # reset test, Icarus
 run "$work/reset_build.log" iverilog -g2012 -I model -o "$work/reset_icarus" tests/cases/reset_tb.sv \
-  model/gisvane_model.sv "${control[@]}" -l "$kit/sg13g2_stdcell.v" -l "$kit/sg13g2_udp.v"
+  "${sources[@]}" "${cells_icarus[@]}"
 run "$work/reset.log" vvp -n "$work/reset_icarus" "+model_params=$params"
 reset_unknowns=$(count "$work/reset.log" "unknowns")
 

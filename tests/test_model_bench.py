@@ -192,3 +192,16 @@ def test_static_error_known():
 def test_static_error_too_large(magnitude):
     with pytest.raises(MeasureError, match="a path from vdd to the gain is missing"):
         model_bench.static_error((1.0, 0.25), magnitude, 0.25)
+
+
+def test_run_model_takes_the_control_logic(tmp_path):
+    printed = model_bench.run_model(tmp_path, "model/burst_tb.sv", ROOT / "tests/cases/model_typ_example.params",
+                                    "+code=0", "+en_ns=1000", "+tx_ns=14000", "+off_ns=17000", "+stop_ns=18000")
+    assert [line.split()[0] for line in printed.splitlines()] == \
+        ["ready_ns", "final", "settle_ns", "rise10_ns", "rise90_ns", "off_ns"]
+
+
+def test_run_model_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        model_bench.run_model(tmp_path, "model/burst_tb.sv", ROOT / "tests/cases/model_typ_example.params")

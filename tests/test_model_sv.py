@@ -1,7 +1,8 @@
-"""Icarus runs of the SystemVerilog model through its probe."""
+"""Icarus runs of the SystemVerilog model through its probe, sideband and burst benches."""
 
 import cmath
 import math
+import os
 import re
 import subprocess
 import sys
@@ -13,9 +14,31 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests/cases/model_typ_example.params"
 EXAMPLE_EXPECTED = ROOT / "tests/cases/model_typ_example.expected"
-SOURCES = ["model/probe_tb.sv", "model/gisvane_model.sv", "rtl/gain_ctrl.sv"]
-SIDEBAND_SOURCES = ["model/sideband_tb.sv", "model/gisvane_model.sv", "rtl/gain_ctrl.sv"]
+EXAMPLE_STATIC = ROOT / "tests/cases/model_typ_example.static"
+MODEL = ["model/gisvane_model.sv", "rtl/control.sv", "rtl/sequencer.sv", "rtl/gain_ctrl.sv"]
+SOURCES = ["model/probe_tb.sv", *MODEL]
+SIDEBAND_SOURCES = ["model/sideband_tb.sv", *MODEL]
+BURST_SOURCES = ["model/burst_tb.sv", *MODEL]
 SCALARS = ["a1", "p1", "phimax1", "a2", "p2", "phimax2", "s_mag", "s_phase", "t_delay", "tau"]
+
+
+def kit_libraries():
+    """Icarus options for the kit's cell models, which the model's clock gate needs."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    options = []
+    for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
+        assert (folder / name).is_file(), f"no kit cell model {folder / name}"
+        options += ["-l", str(folder / name)]
+    return options
+
+
+def build(folder, name, sources):
+    binary = folder / name
+    result = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), *sources, *kit_libraries()],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return binary
 
 
 def read_params(path):
@@ -141,9 +164,7 @@ class Probe:
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
     folder = tmp_path_factory.mktemp("probe")
-    binary = folder / "probe"
-    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), *SOURCES],
-                   cwd=ROOT, check=True, capture_output=True, timeout=60)
+    binary = build(folder, "probe", SOURCES)
 
     def run(params, points=(), name="case"):
         """params is a dict, a file's text, or a path used as it is."""
@@ -227,9 +248,7 @@ def test_static_supply_ignores_sections(probe):
 @pytest.fixture(scope="module")
 def sideband(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sideband")
-    binary = folder / "sideband"
-    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), *SIDEBAND_SOURCES],
-                   cwd=ROOT, check=True, capture_output=True, timeout=60)
+    binary = build(folder, "sideband", SIDEBAND_SOURCES)
 
     def run(params, name="case"):
         params_file = folder / f"{name}.params"
@@ -308,6 +327,25 @@ def test_example_expected_file(probe):
         assert result.gains[code][1] == pytest.approx(math.degrees(cmath.phase(gain)), abs=1e-3)
 
 
+def static_points():
+    return [(code, amplitude, vdd) for code in range(4)
+            for amplitude in (1e-6, 1e-3, 0.05, 0.2, 0.5, 1.0, 2.0) for vdd in (1.08, 1.2, 1.32)]
+
+
+def test_static_mode_unchanged(probe):
+    # the same probe run of the model as it was before burst mode
+    reference = Probe(subprocess.CompletedProcess([], 0, stdout="".join(
+        line + "\n" for line in EXAMPLE_STATIC.read_text().splitlines() if not line.startswith("#")), stderr=""))
+    result = probe(EXAMPLE, static_points())
+    assert result.code == 0, result.output
+    assert len(reference.points) == len(static_points())
+    assert result.turn_on == pytest.approx(reference.turn_on, rel=1e-9)
+    for code in range(4):
+        assert result.gains[code] == pytest.approx(reference.gains[code], rel=1e-9)
+    for ours, theirs in zip(result.points, reference.points, strict=True):
+        assert ours == pytest.approx(theirs, rel=1e-9, abs=1e-18)
+
+
 def test_missing_parameter_file(probe, tmp_path):
     result = probe(tmp_path / "none.params")
     assert result.code != 0
@@ -350,6 +388,105 @@ def test_logic_bench_needs_its_files(tmp_path):
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "failures =" not in result.stdout
+
+
+# bursts of the example model through the sequencer's RTL
+
+CLOCK_NS = 62.5
+GRID_NS = 15.625
+BURST = {"en_ns": 1000, "tx_ns": 14000, "off_ns": 19000, "stop_ns": 22000}
+BURST_FIGURES = ("ready_ns", "final", "settle_ns", "rise10_ns", "rise90_ns", "off_ns")
+
+
+@pytest.fixture(scope="module")
+def burst(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("burst")
+    binary = build(folder, "burst", BURST_SOURCES)
+    times = folder / "times.txt"
+    times.write_text("".join(f"{GRID_NS * k}\n" for k in range(int(7000 / GRID_NS))))
+
+    def run(code, **timing):
+        """timing overrides BURST and the sample times, and None leaves a plusarg out."""
+        given = {"times": times, **BURST, **timing}
+        arguments = [f"+{name}={value}" for name, value in given.items() if value is not None]
+        return subprocess.run(["vvp", "-n", str(binary), f"+model_params={EXAMPLE}", f"+code={code}", *arguments],
+                              cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+    return run
+
+
+def burst_figures(result):
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, samples = {}, []
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "sample":
+            samples.append((float(words[1]), float(words[2])))
+        elif len(words) == 2 and words[0] in BURST_FIGURES and words[0] not in figures:
+            figures[words[0]] = float(words[1])
+        else:
+            raise AssertionError(f"unexpected burst line: {line}")
+    assert sorted(figures) == sorted(BURST_FIGURES)
+    return figures, samples
+
+
+def levels(samples, until):
+    """Start and gain of each level that the samples hold before until."""
+    found = []
+    for time, gain in samples:
+        if time >= until:
+            break
+        if not found or abs(gain - found[-1][1]) > 1e-6 * max(gain, found[-1][1]):
+            found.append((time, gain))
+    return found
+
+
+def first_zero(samples, after):
+    return next(time for time, gain in samples if time >= after and gain == 0.0)
+
+
+@pytest.mark.parametrize("code", [3, 0])
+def test_burst_steps_through_static_gains(probe, burst, code):
+    static = probe(EXAMPLE)
+    assert static.code == 0, static.output
+    figures, samples = burst_figures(burst(code))
+    tx_high = BURST["off_ns"] - BURST["tx_ns"]
+
+    # 192 warm counts and the two release flops
+    assert figures["ready_ns"] == pytest.approx(194 * CLOCK_NS, abs=CLOCK_NS)
+
+    # nothing through the unpark, the 22 ramp counts and the hand-over, then
+    # one group every four clk, each at its static code's gain
+    steps = levels(samples, tx_high)
+    assert steps[0] == (0.0, 0.0)
+    assert len(steps) == code + 2
+    first = steps[1][0]
+    assert first > 25 * CLOCK_NS
+    for level, (time, gain) in enumerate(steps[1:]):
+        assert time == pytest.approx(first + 4 * CLOCK_NS * level, abs=GRID_NS)
+        assert 20 * math.log10(gain) == pytest.approx(static.gains[level][0], abs=1e-6)
+
+    assert figures["final"] == pytest.approx(steps[-1][1], rel=1e-9)
+    assert figures["settle_ns"] == pytest.approx(steps[-1][0], abs=100)
+    assert figures["rise10_ns"] == pytest.approx(first, abs=GRID_NS)
+    assert figures["rise10_ns"] <= figures["rise90_ns"] <= figures["settle_ns"]
+
+    # the groups step down and the last one takes the output to zero
+    assert figures["off_ns"] == pytest.approx(first_zero(samples, tx_high) - tx_high, abs=GRID_NS)
+    assert figures["off_ns"] == pytest.approx(2 * CLOCK_NS + 4 * CLOCK_NS * code, abs=2 * CLOCK_NS)
+
+
+@pytest.mark.parametrize("timing, message", [
+    ({"stop_ns": None}, "no stop_ns"),
+    ({"tx_ns": 900}, "want 0 <= en_ns < tx_ns < off_ns < stop_ns"),
+    ({"tx_ns": 1100, "off_ns": 1200, "stop_ns": 1300}, "ready never rose"),
+    ({"off_ns": 15000, "stop_ns": 16000}, "no output before tx falls"),
+    ({"stop_ns": 19500}, "does not fall 40 dB below final"),
+])
+def test_burst_bench_fails_loudly(burst, timing, message):
+    result = burst(3, times=None, **timing)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
 
 
 if __name__ == "__main__":

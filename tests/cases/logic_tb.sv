@@ -1,4 +1,4 @@
-// Self-checking bench of gain_ctrl driving the model
+// Self-checking bench of the model's static decode and gains
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -80,9 +80,9 @@ module logic_tb;
     gain0 = low;
     #1;
     want = enable ? {high & low, high, high | low, 1'b1} : 4'b0000;
-    check(grp_on === want && grp_off === ~want && bias_en === enable,
+    check(model.grp_on === want && model.grp_off === ~want && model.bias_en === enable,
           $sformatf("en=%b code %0d: grp_on=%b grp_off=%b bias_en=%b, want grp_on=%b",
-                    enable, level, grp_on, grp_off, bias_en, want));
+                    enable, level, model.grp_on, model.grp_off, model.bias_en, want));
   endtask
 
   task automatic check_off(input string when);
@@ -116,7 +116,7 @@ module logic_tb;
     string path;
     realtime rise, delay, tau, settle;
 
-    {en, gain1, gain0} = 3'b000;
+    {en, gain1, gain0, burst, tx, clk} = 6'b000000;
 
     if (!$value$plusargs("expected=%s", path)) $fatal(1, "logic_tb: no expected gains, give +expected=FILE");
     read_expected(path);

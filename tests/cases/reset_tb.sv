@@ -1,18 +1,17 @@
-// Power-up check of gain_ctrl, the control top and the model with en low and undriven pins
+// Power-up check of the control top and the model with en low and undriven pins
 `timescale 1ns / 1ps
 
 module reset_tb;
 
   `include "harness.svh"
 
-  // a second model with its groups left unknown and bias_en low
-  logic [3:0] loose_groups = 4'bxxxx;
+  // a second model with en low and every other pin unknown
+  logic [4:0] loose_pins = 5'bxxxxx;
   real        loose_re, loose_im;
   logic [1:0] loose_code;
-  logic       loose_active, loose_settled;
+  logic       loose_active, loose_settled, loose_ready;
 
   // the control top and its flip-flops, every input but en unknown
-  logic       burst, tx, clk;
   logic [3:0] top_grp_on, top_grp_off, keep_on, keep_off;
   logic       top_bias_en, park, lite, fol_en, hand_in, hand_out, top_ready;
   logic [4:0] ramp;
@@ -28,9 +27,10 @@ module reset_tb;
   int unknowns = 0;
 
   gisvane_model loose (
-    .bias_en(1'b0), .grp_on(loose_groups), .vdd(vdd), .in_re(in_re), .in_im(in_im),
+    .en(1'b0), .gain1(loose_pins[4]), .gain0(loose_pins[3]), .burst(loose_pins[2]), .tx(loose_pins[1]),
+    .clk(loose_pins[0]), .vdd(vdd), .in_re(in_re), .in_im(in_im),
     .out_re(loose_re), .out_im(loose_im), .code(loose_code), .active(loose_active),
-    .settled(loose_settled)
+    .settled(loose_settled), .ready(loose_ready)
   );
 
   task automatic note(input bit unknown, input string what);
@@ -43,18 +43,19 @@ module reset_tb;
   // Icarus 13 returns 1 for $isunknown of a concatenation inside an if, so we
   // look for X or Z through the XOR reduction of each output instead.
   task automatic count_model(input string when, input logic [1:0] level, input logic on,
-                             input logic ready, input real re, input real im);
+                             input logic steady, input logic up, input real re, input real im);
     note((^level) === 1'bx, $sformatf("%s: code=%b", when, level));
     note((^on) === 1'bx, $sformatf("%s: active=%b", when, on));
-    note((^ready) === 1'bx, $sformatf("%s: settled=%b", when, ready));
+    note((^steady) === 1'bx, $sformatf("%s: settled=%b", when, steady));
+    note((^up) === 1'bx, $sformatf("%s: ready=%b", when, up));
     note(!model.is_finite(re), $sformatf("%s: out_re=%g", when, re));
     note(!model.is_finite(im), $sformatf("%s: out_im=%g", when, im));
   endtask
 
   task automatic count(input string when);
-    note((^grp_on) === 1'bx, $sformatf("%s: grp_on=%b", when, grp_on));
-    note((^grp_off) === 1'bx, $sformatf("%s: grp_off=%b", when, grp_off));
-    note((^bias_en) === 1'bx, $sformatf("%s: bias_en=%b", when, bias_en));
+    note((^model.grp_on) === 1'bx, $sformatf("%s: grp_on=%b", when, model.grp_on));
+    note((^model.grp_off) === 1'bx, $sformatf("%s: grp_off=%b", when, model.grp_off));
+    note((^model.bias_en) === 1'bx, $sformatf("%s: bias_en=%b", when, model.bias_en));
     note((^{top_grp_on, top_grp_off, keep_on, keep_off}) === 1'bx,
          $sformatf("%s: control groups %b %b keepers %b %b", when, top_grp_on, top_grp_off, keep_on, keep_off));
     note((^{top_bias_en, park, lite, fol_en, hand_in, hand_out, ramp, top_ready}) === 1'bx,
@@ -63,9 +64,9 @@ module reset_tb;
     note((^{logic_top.reset_n, logic_top.burst_sequencer.state, logic_top.burst_sequencer.groups,
             logic_top.burst_sequencer.ramp, logic_top.burst_sequencer.live}) === 1'bx,
          $sformatf("%s: sequencer flip-flops unknown", when));
-    count_model(when, code, active, settled, out_re, out_im);
-    count_model({when, ", groups ", $sformatf("%b", loose_groups)},
-                loose_code, loose_active, loose_settled, loose_re, loose_im);
+    count_model(when, code, active, settled, ready, out_re, out_im);
+    count_model({when, ", loose pins ", $sformatf("%b", loose_pins)},
+                loose_code, loose_active, loose_settled, loose_ready, loose_re, loose_im);
   endtask
 
   initial begin : run
@@ -80,7 +81,7 @@ module reset_tb;
         burst = levels[low];
         tx = levels[high];
         clk = levels[low];
-        loose_groups = {levels[high], levels[low], levels[low], levels[high]};
+        loose_pins = {levels[high], levels[low], levels[low], levels[high], levels[low]};
         in_re = 0.1;
         vdd = 1.2;
         #1;
