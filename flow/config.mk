@@ -1,10 +1,11 @@
-# ORFS design configuration of the gain decoder on ihp-sg13g2
+# ORFS design configuration of the control logic on ihp-sg13g2
 flow_dir := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = gain_ctrl
+export DESIGN_NAME = control
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/gain_ctrl.sv)
+export VERILOG_FILES = $(addprefix $(abspath $(flow_dir)/../rtl)/, \
+                       control.sv sequencer.sv gain_ctrl.sv)
 export SDC_FILE      = $(flow_dir)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,6 +21,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 160.80 162.54
 export CORE_AREA = 30.24 30.24 130.56 132.30
 export PLACE_DENSITY = 0.5
+
+# clock tree
+# CTS pads short branches with dummy loads whose outputs drive no net, which
+# leaves drivers without parasitics in the routed timing. We build the tree
+# without them and keep ORFS's other CTS options.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # routing grid on the cells' pitch
 export MAKE_TRACKS   = $(flow_dir)/tracks.tcl
