@@ -55,7 +55,8 @@ netlist:
 	grep -q -x "checks [0-9]* failed 0" build/control/gate_tb.log
 
 # the synthesised control netlist on the kit's cell models, compiled for ngspice's
-# d_cosim (Icarus), which the burst bench runs beside the analog circuit
+# d_cosim (Icarus), which the burst deck (in the model bench) and the standby bench
+# run beside the analog circuit
 cosim:
 	test -f build/control/control.v || yosys -q -c scripts/gain_ctrl.tcl
 	mkdir -p build/cosim

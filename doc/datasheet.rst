@@ -481,20 +481,40 @@ Logic
 
 rtl/gain_ctrl.sv decodes the gain pins into the four groups, grp_on =
 {en g1 g0, en g1, en (g1 + g0), en} from group 3 down to group 0, with
-grp_off its complement and bias_en = en. Yosys maps it to kit cells for the
-transistor runs (circuits/gain_ctrl.spice). The logic bench
-(scripts/logic_bench.sh) runs the decoder and the model together in Icarus
-and in Verilator, at every code with en high and low, and checks the groups,
-the model's gain and phase per code against the Python cascade of the same
-parameters, a zero output with en low and the turn-on. The Icarus reset test
-holds en low with the gain pins at x and then z and counts unknown outputs
-of the decoder and the model.
+grp_off its complement and bias_en = en. rtl/sequencer.sv runs the burst
+states on the gated clk, and rtl/control.sv joins both behind the clock
+gate and the reset release. Yosys maps them to kit cells for the transistor
+runs (circuits/control.spice, and circuits/control_static.spice with burst
+tied low for the static benches). The logic bench (scripts/logic_bench.sh)
+runs the model, which holds the same RTL, in Icarus and in Verilator at
+every code with en high and low, and checks the groups, the model's gain
+and phase per code against the Python cascade of the same parameters, a
+zero output with en low and the turn-on. In both simulators it also runs
+tests/cases/sequencer_tb.sv on the control top with the kit's cell models:
+every pin on every clk through a burst at each code, en's phase against clk
+over a whole period and within 0.1 ns of either edge, gain changes in a
+burst, tx toggled in the ramp and the group steps, en low in a burst, clk
+stopped and restarted, and burst changed with en high. The Icarus reset
+test holds en low with every other pin at x and then z and counts unknown
+outputs of the control top, its flip-flops and the model.
 
-The decoder also goes through the kit's stock OpenROAD flow (flow/run.sh)
-with a virtual 20 ns clock, 4 ns input and output delays, and OpenSTA at
-the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5%
-derate on cells and nets. Both corners use the flow's one parasitic
-extraction.
+The control top (rtl/control.sv with the sequencer, the decoder and the
+kit's latch clock gate) also goes through the kit's stock OpenROAD flow
+(flow/run.sh) with clk as a real 62.5 ns clock, propagated through the
+clock gate and its tree of nine buffers after CTS. The static outputs are
+combinational from en and the gain pins, so they are still timed against a
+virtual 20 ns clock of the register bank that drives those pins, with
+4 ns input and output delays. tx and the gain pins are cut at the first
+flip-flop of their synchronisers, and en and burst at the clock gate and
+the two release flip-flops, which exist to take them at any time. What is
+left of the reset is reset_n, released by the second release flip-flop on
+the gated clock into the 35 sequencer flip-flops, and its recovery and
+removal are timed. OpenSTA reads the flow's one parasitic extraction at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate on
+cells and nets. The figures below are from the logic bench and the flow
+run in the sign-off (``make test``); the flow figures come from
+``flow/run.sh`` on the same files, run once while designing (commit
+b85292c), in about 80 s on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -510,14 +530,27 @@ extraction.
      - 0
      - 0
    * - Worst setup slack, slow and fast
-     - 11.046 ns
+     - 10.468 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.703 ns
+     - 0.119 ns
+     - at least 0
+   * - Worst recovery slack of reset_n, slow and fast
+     - 60.495 ns
+     - at least 0
+   * - Worst removal slack of reset_n, slow and fast
+     - 0.264 ns
      - at least 0
    * - Router violations
      - 0
      - 0
+
+The worst setup path is the static one from burst to ramp[2] against the
+bank's clock. The tightest hold is on the back-to-back synchroniser
+flip-flops at the fast corner, which the flow's hold repair keeps above
+0.1 ns. The logic bench also carries a planted sequencer that sets the
+groups to the whole code in one step (tests/faults), which fails about
+900 of its checks in each simulator.
 
 Curves
 ------

@@ -906,3 +906,83 @@ at most 0.917 mA there, the sideband -49.8 dBc at the worst crossing
 and standby 7.75 mV at ff, 85 C and 1.08 V against about 7 mV, and ota1's
 headroom 43.0 mV at ss, 85 C, 1.08 V with fast passives, against 50 mV:
 the repair that DR39 asks for is not built.
+
+The burst deck inside the model bench
+-------------------------------------
+
+signoff starts the runs of a sign-off in the order of the rows that need
+them, the specification's rows first, so the burst bench, whose rows are
+the project's, started last. In the sign-off run of commit d650b5a on this
+machine (``signoff run signoff/gisvane.toml``, 1727 s with two design jobs
+beside it) the burst runs started 850 to 919 s in and took 640 to 670 s
+each, and the spec check ended at 1554 s; the supply-tone runs, the longest
+of the others, had ended at 727 s. The model bench starts at about 340 s,
+because the model's rows are the specification's. The model bench now runs
+the burst deck beside its own decks, prints the burst figures under its own
+name (model.settle3_db and so on) and runs the model through the same
+burst, so the burst rows read it there. The deck and its post script are
+unchanged, and benches/design.toml keeps the deck as a bench of its own for
+design runs. At typical the model bench took 7 min 5 s alone
+(``signoff sim signoff/gisvane.toml model --corner typ --samples 0``), the
+burst deck's time, and printed the same burst figures as the sign-off run
+of d650b5a to the last digit.
+
+The chip model in burst mode
+----------------------------
+
+The model takes its pins from the chip and runs rtl/control.sv inside it,
+with the kit's clock gate, so its ready time and group steps are the
+logic's. Each thermometer state of the groups is a static code, so the
+model's output after each group step is the static fit's gain at that code,
+and we fitted nothing more from the burst deck. The model bench samples the
+model at the burst deck's carrier windows, with en and tx at the same phase
+to clk as in the deck, and compares. At typical (the run above) the model
+reads ready 12.120 us after en against 12.123 us, the output's 10 % to 90 %
+time 0.750 us against 0.760 us, and settles within 0.5 dB at the same
+window, 3.108 us after tx (the model's own settling time is 2.933 us, at
+its last group step). The largest difference in the ramp windows is
+0.256 dB: the transistors' windows after the first three group steps read
+0.16 to 0.26 dB under the static codes' gains, because vdd1 is then still
+100 to 170 mV under its on value (the burst_vdd1 row). A term for that dip
+would be fitted to the same windows that it is compared with, so the model
+leaves it out and the bench prints the difference.
+
+The control top through the flow with a real clock
+--------------------------------------------------
+
+flow/run.sh now takes the control top, with clk as a 62.5 ns clock at its
+pin, propagated through the kit's clock gate. The static decode stays timed
+against the 20 ns virtual clock of the register bank. Run once while
+designing (``SIGNOFF_DIR=... flow/run.sh`` on commit b85292c, about 80 s on
+two cores), it read a setup slack of 10.468 ns (the static path from burst
+to ramp[2] at slow), a hold slack of 0.119 ns (the back-to-back synchroniser
+flip-flops at fast), a recovery slack of 60.495 ns and a removal slack of
+0.264 ns on reset_n, and no router violation. The die is as before; the
+control top fills 41 % of its core.
+
+Traps on the way, each with its fix:
+
+* Without exceptions OpenSTA paired the 62.5 ns and 20 ns clocks over their
+  500 ns common period, which gave windows of 2.5 ns between them: -3 ns on
+  the outputs, -1.9 ns at the clock gate and -1.7 ns of recovery at the
+  release flip-flops, and the repair chased them up to 50 % of the core.
+  The asynchronous inputs are now cut at the flip-flops that exist to take
+  them, and the two clocks are cut from each other.
+* CTS placed dummy loads whose outputs drive no net, which left seven
+  drivers without parasitics; CTS_ARGS adds -dont_use_dummy_load.
+* An SDC pattern that matches nothing only warns, and its exception is
+  lost; the timing script now fails on any message from read_sdc.
+* Recovery and removal come out of the same max and min searches as setup
+  and hold, and a path group that does not exist only warns, so the script
+  splits the paths by their check and fails when no recovery or removal
+  path is found.
+
+The logic bench's planted sequencer
+-----------------------------------
+
+tests/faults/sequencer_jumps_to_code.patch makes the sequencer set the
+groups to the whole code in its first group step instead of one group a
+step, so that at code 3 all fifteen units would switch at one clk edge.
+The logic bench on a copy with the patch (scripts/logic_bench.sh) read 929
+failed checks in each simulator's sequencer bench and none in the model's,
+so the sign-off's fault check runs the logic bench on it.

@@ -15,6 +15,7 @@ SETTLED_PERIODS = 8
 BURST_SPAN = 4e-6
 TURN_ON_BAND = 0.01
 SETPOINT_BAND = 0.01
+SETTLED_DB = 0.5
 
 
 def read_times(path):
@@ -149,6 +150,12 @@ def burst_figures(time, current, vdd1, vb1, vb2, difference, times, windows, t_t
     rise_start = crossing(centres, means[rising], standby_current + 0.1 * span)
     rise_stop = crossing(centres, means[rising], standby_current + 0.9 * span)
     figures[f"rise{code}_us"] = (rise_stop - rise_start) * 1e6
+    falling = starts >= t_off - period
+    centres = starts[falling] + period / 2
+    fall_start = crossing(centres, -means[falling], -(standby_current + 0.9 * span))
+    fall_stop = crossing(centres, -means[falling], -(standby_current + 0.1 * span))
+    figures[f"fall{code}_us"] = (fall_stop - fall_start) * 1e6
+    figures[f"fall_end{code}_us"] = (fall_stop - t_off) * 1e6
 
     # vdd1 against its on-state value, from tx and from tx falling, 4 us each
     vdd1_on = settled(time, vdd1, times, t_off)
@@ -168,6 +175,35 @@ def burst_figures(time, current, vdd1, vb1, vb2, difference, times, windows, t_t
     figures[f"match{code}_db"] = 20 * math.log10(final / static)
     figures[f"off{code}_db"] = 20 * math.log10(max(off, 1e-12) / final)
     return figures, final
+
+
+def window_centre(window, measured):
+    start, lead = window
+    return start + (lead + measured / 2) / CARRIER
+
+
+def settling_time(points, band_db=SETTLED_DB):
+    """The first of (time, gain against final) points from which every later one lies within
+    band_db of final, or None if the last one does not."""
+    settled_at = None
+    for t, ratio in points:
+        inside = ratio > 0 and abs(20 * math.log10(ratio)) <= band_db
+        if not inside:
+            settled_at = None
+        elif settled_at is None:
+            settled_at = t
+    return settled_at
+
+
+def envelope3(time, difference, times, windows, measured):
+    """Code 3's output through the ramp windows and the settle window, as (time after tx,
+    amplitude against the on state) points."""
+    final = window_amplitude(time, difference, windows["final3"], measured)
+    points = []
+    for window in [*windows["ramp"], windows["settle3"]]:
+        points.append((window_centre(window, measured) - times["t_tx"],
+                       window_amplitude(time, difference, window, measured) / final))
+    return points
 
 
 def measure(argv):
@@ -223,13 +259,21 @@ def measure(argv):
 
     # the ramp's output time at code 3, 10 % to 90 % of the final amplitude, through the short windows
     ramp_times, ramp_values = [], []
-    for start, lead in windows["ramp"]:
-        ramp_times.append(start + (lead + measured / 2) / CARRIER)
-        ramp_values.append(window_amplitude(time, difference, (start, lead), measured))
+    for window in windows["ramp"]:
+        ramp_times.append(window_centre(window, measured))
+        ramp_values.append(window_amplitude(time, difference, window, measured))
     output_start = crossing(ramp_times, ramp_values, 0.1 * final3)
     output_stop = crossing(ramp_times, ramp_values, 0.9 * final3)
     figures["ramp_output_us"] = (output_stop - output_start) * 1e6
     figures["output_start_us"] = (output_start - t_tx) * 1e6
+
+    # settling at code 3 on the windows' grid: the first window from which the output stays
+    # within 0.5 dB of the on state. If even the settle window is outside, we take the on-state
+    # window's time, a bound from above.
+    settled_at = settling_time(envelope3(time, difference, times, windows, measured))
+    if settled_at is None:
+        settled_at = window_centre(windows["final3"], measured) - t_tx
+    figures["settling_us"] = settled_at * 1e6
     return figures
 
 

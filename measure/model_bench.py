@@ -1,4 +1,5 @@
-"""Model bench: block simulations at this corner, the fit, the model run and its agreement."""
+"""Model bench: block simulations at this corner, the fit, the model run and its agreement, and the
+burst deck on transistors with the model through the same burst."""
 
 import math
 import os
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import burst
 import model_fit
 import split_top
 from sideband import TONE_PEAK_V
@@ -27,6 +29,9 @@ DECKS = {
     "enable": ("benches/model_enable.sp", {}),
     "supply": ("benches/model_supply.sp", {}),
 }
+BURST_DECK = "benches/burst.sp"
+MODEL_CLK_START_NS = 31.25
+COSIM = "build/cosim/control"
 BIAS_NODES = ("vdd1", "vb1", "vb2")
 HOLD_TOLERANCE = 1e-4
 STATIC_TOLERANCE_PCT = 5.0
@@ -34,6 +39,9 @@ MODEL_SOURCES = ("model/gisvane_model.sv", "rtl/control.sv", "rtl/sequencer.sv",
 KIT_CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op"
                     r"|no such command|Unable to open|Undefined parameter|failed!", re.I | re.M)
+# The burst deck starts from the off state, whose operating point converges only through the
+# transient fallback at slow_cold, so there that fallback is no failure.
+BURST_FAILED = re.compile(FAILED.pattern.replace("|Transient op", ""), re.I | re.M)
 
 
 def environment():
@@ -46,6 +54,8 @@ def environment():
 
 def simulate(folder, name):
     """Run one deck in its own folder and fail on any ngspice error."""
+    if name == "burst":
+        return simulate_burst(folder)
     deck, params = DECKS[name]
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -55,16 +65,49 @@ def simulate(folder, name):
     lines += [f".param {key}={value}" for key, value in params.items()]
     (run_folder / "includes.spice").write_text("\n".join(lines) + "\n")
     (run_folder / "run.sp").write_text((ROOT / deck).read_text())
+    return ngspice(run_folder, name, FAILED)
 
+
+def ngspice(run_folder, name, failed):
     with open(run_folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     text = (run_folder / "run.log").read_text(errors="replace")
-    found = FAILED.search(text)
+    found = failed.search(text)
     if result.returncode != 0 or found or "Doing analysis" not in text:
         reason = found.group(0).strip() if found else f"exit {result.returncode}"
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {run_folder / 'run.log'}")
     return run_folder
+
+
+def simulate_burst(folder):
+    """The burst bench's deck on this corner's cells, with the control netlist in Icarus beside it.
+    ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the run
+    folder under a lower-case name."""
+    run_folder = folder / "burst"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    logic = ROOT / COSIM
+    if not logic.is_file():
+        raise MeasureError(f"no compiled control netlist at {logic} (make cosim)")
+    link = run_folder / "cosim_control"
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
+    title, body = (ROOT / BURST_DECK).read_text().split("\n", 1)
+    quoted = f'sim_args=["$ROOT/{COSIM}"]'
+    if quoted not in body:
+        raise MeasureError(f"{BURST_DECK} names no {quoted}")
+    body = body.replace(quoted, 'sim_args=["./cosim_control"]')
+
+    # the deck's own include files, with the project's root written in
+    def localise(match):
+        (run_folder / Path(match[1]).name).write_text((ROOT / match[1]).read_text().replace("$ROOT", str(ROOT)))
+        return f".include {Path(match[1]).name}"
+
+    body = re.sub(r"(?m)^\.include \$ROOT/(\S+\.inc)\s*$", localise, body).replace("$ROOT", str(ROOT))
+    lines = [f'.include "{os.environ[key]}"' for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    (run_folder / "includes.spice").write_text("\n".join(lines) + "\n")
+    (run_folder / "run.sp").write_text(f"{title}\n.include includes.spice\n{body}")
+    return ngspice(run_folder, "burst", BURST_FAILED)
 
 
 def steps(folder):
@@ -245,6 +288,69 @@ def probe(folder, parameters, points):
     return gains, np.array(outputs), turn_on
 
 
+def burst_run(folder, parameters, clk_start, t_en, t_tx, t_off, sample_times):
+    """The model through one burst at code 3 with the transistor bench's timing, from en to
+    4.5 us after tx falls; sample times are after tx rises (s). The model's testbench starts
+    clk at 31.25 ns, and the bench's times are moved so that en and tx keep their phase to it."""
+    times_file = Path(folder).resolve() / "burst_times_model.txt"
+    times_file.write_text("".join(f"{t * 1e9:.3f}\n" for t in sample_times))
+    en_ns, tx_ns, off_ns = ((t - clk_start) * 1e9 + MODEL_CLK_START_NS for t in (t_en, t_tx, t_off))
+    if en_ns <= 0:
+        raise MeasureError("en rises before clk starts in the burst deck")
+    printed = run_model(folder, "model/burst_tb.sv", parameters, "+code=3", f"+en_ns={en_ns:.3f}",
+                        f"+tx_ns={tx_ns:.3f}", f"+off_ns={off_ns:.3f}", f"+stop_ns={off_ns + 4500:.3f}",
+                        f"+times={times_file}")
+    found, samples = {}, []
+    for line in printed.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "sample":
+            samples.append(tuple(numbers(words[1:], "burst sample")))
+        elif len(words) == 2 and words[0] in ("ready_ns", "final", "settle_ns", "rise10_ns", "rise90_ns", "off_ns"):
+            if words[0] in found:
+                raise MeasureError(f"the model's burst run printed {words[0]} twice")
+            found[words[0]] = numbers(words[1:], f"burst {words[0]}")[0]
+    missing = [key for key in ("ready_ns", "final", "settle_ns", "rise10_ns", "rise90_ns", "off_ns") if key not in found]
+    if missing or len(samples) != len(sample_times):
+        raise MeasureError(f"the model's burst run printed no {', '.join(missing) or 'sample for every time'}, "
+                           f"see {folder / 'burst_tb.log'}")
+    if found["final"] <= 0:
+        raise MeasureError("the model's burst run has no output in the on state")
+    return found, [(t * 1e-9, gain / found["final"]) for t, gain in samples]
+
+
+def burst_comparison(folder, parameters):
+    """The transistors' burst figures, and the model's burst against them at code 3."""
+    run_folder = folder / "burst"
+    transistor = burst.measure([str(run_folder)])
+    times, windows = burst.read_times(run_folder / "burst_times.txt")
+    time, waves = read_wrdata(run_folder / "burst.txt", 8, repeats=True)
+    difference = waves[0] - waves[1]
+    points = burst.envelope3(time, difference, times, windows, times["measured_cycles"])
+
+    model, samples = burst_run(folder, parameters, times["clk_start"], times["t_en"], times["t_tx"],
+                               times["t_tx_off"], [t for t, _ in points])
+    settled_at = burst.settling_time(samples)
+    if settled_at is None:
+        settled_at = burst.window_centre(windows["final3"], times["measured_cycles"]) - times["t_tx"]
+    result = dict(transistor)
+    result["model_ready_us"] = model["ready_ns"] / 1e3
+    result["model_ramp_output_us"] = (model["rise90_ns"] - model["rise10_ns"]) / 1e3
+    result["model_output_start_us"] = model["rise10_ns"] / 1e3
+    result["model_settling_us"] = model["settle_ns"] / 1e3
+    result["model_settling_windows_us"] = settled_at * 1e6
+    result["model_off_us"] = model["off_ns"] / 1e3
+    result["burst_settling_error_us"] = abs(result["model_settling_windows_us"] - transistor["settling_us"])
+    result["burst_ready_error_us"] = abs(result["model_ready_us"] - transistor["ready_us"])
+
+    # the envelope through the group steps, where the transistors' output is within 20 dB of final
+    errors = [abs(20 * math.log10(model_ratio / ratio)) for (_, ratio), (_, model_ratio) in zip(points, samples)
+              if ratio > 0.1 and model_ratio > 0]
+    if not errors:
+        raise MeasureError("no burst window lies within 20 dB of the on state on both sides")
+    result["burst_envelope_error_db"] = max(errors)
+    return result
+
+
 def far_ends(vdd):
     """Ends of the supply range away from this vdd, which are both ends for a vdd inside the range."""
     low, high = SUPPLY_RANGE
@@ -354,6 +460,9 @@ def figures(folder, vdd):
 
     # the supply term carried from the corner's vdd to the far end of the supply range
     result.update(cross_supply(far_ends(vdd), model_range, transistor["range"]))
+
+    # burst mode on transistors, and the model through the same burst
+    result.update(burst_comparison(folder, parameters))
     return result
 
 
@@ -361,9 +470,9 @@ def main():
     folder, vdd = environment()
     (folder / "split.spice").write_text(split_top.split((ROOT / "circuits/gisvane.spice").read_text()))
 
-    # two runs at a time, the longest first, each in its own folder
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for future in [pool.submit(simulate, folder, name) for name in DECKS]:
+    # the burst deck beside two of the others at a time, each in its own folder
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for future in [pool.submit(simulate, folder, name) for name in ("burst", *DECKS)]:
             future.result()
     for key, value in figures(folder, vdd).items():
         if not math.isfinite(value):

@@ -145,6 +145,7 @@ def test_known_burst(tmp_path):
     # 10 % of the rise is reached within the third step, 90 % within the 21st
     for code in (3, 0):
         assert 15 * PERIOD * 1e6 < figures[f"rise{code}_us"] < 20 * PERIOD * 1e6
+        assert 15 * PERIOD * 1e6 < figures[f"fall{code}_us"] < 20 * PERIOD * 1e6
     assert figures["vdd1_deviation3_mv"] == pytest.approx(30.0, abs=0.01)
     assert figures["vdd1_deviation0_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["vdd1_deviation_mv"] == pytest.approx(30.0, abs=0.01)
@@ -160,6 +161,9 @@ def test_known_burst(tmp_path):
     # 10 % is crossed after the first group step, 90 % after the last one
     assert 2.3 - 0.13 < figures["output_start_us"] < 2.3 + 0.13
     assert figures["ramp_output_us"] == pytest.approx(0.75, abs=0.13)
+
+    # settled from the ramp window after the last group step on, at its centre
+    assert figures["settling_us"] == pytest.approx(3.1 + (RAMP_LEAD + MEASURED / 2) / CARRIER * 1e6, abs=1e-6)
 
 
 def test_deviation_in_both_orders_and_bursts(tmp_path):
@@ -233,3 +237,14 @@ def test_bad_waves_fail(tmp_path, damage):
         path.write_text("\n".join(lines) + "\n")
     result = call(burst, tmp_path)
     assert result.code != 0 and not result.stdout
+
+
+@pytest.mark.parametrize("points, settled", [
+    ([(1.0, 0.01), (2.0, 0.9), (3.0, 1.02), (4.0, 0.99)], 3.0),
+    ([(1.0, 1.0), (2.0, 0.5), (3.0, 1.0)], 3.0),
+    ([(1.0, 1.0), (2.0, 1.0)], 1.0),
+    ([(1.0, 0.5), (2.0, 1.0), (3.0, 0.9)], None),
+    ([(1.0, 0.0), (2.0, 1.0)], 2.0),
+])
+def test_settling_time(points, settled):
+    assert burst.settling_time(points) == settled

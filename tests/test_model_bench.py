@@ -205,3 +205,24 @@ def test_run_model_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(MeasureError, match="PDK_ROOT"):
         model_bench.run_model(tmp_path, "model/burst_tb.sv", ROOT / "tests/cases/model_typ_example.params")
+
+
+def test_burst_run_keeps_clk_phase(tmp_path):
+    """The model's burst at the example fit, with a bench whose clk starts at 22.12 us: ready and
+    the group steps keep their clk phase, and the samples before the first step read zero."""
+    times = [2.108e-6, 2.358e-6, 3.108e-6]
+    found, samples = model_bench.burst_run(tmp_path, ROOT / "tests/cases/model_typ_example.params",
+                                           22.12e-6, 23e-6, 36e-6, 43.5e-6, times)
+    # en 0.88 us after clk starts, ready 192 counts and the release flops later
+    assert found["ready_ns"] % 62.5 == pytest.approx((22.12e-6 - 23e-6) * 1e9 % 62.5, abs=1e-6)
+    assert 193 * 62.5 <= found["ready_ns"] <= 195 * 62.5
+    assert [t for t, _ in samples] == pytest.approx(times)
+    assert samples[0][1] == 0
+    assert 0 < samples[1][1] < 0.5
+    assert samples[2][1] == pytest.approx(1.0)
+
+
+def test_burst_run_needs_clk_first(tmp_path):
+    with pytest.raises(MeasureError, match="before clk starts"):
+        model_bench.burst_run(tmp_path, ROOT / "tests/cases/model_typ_example.params",
+                              24e-6, 23e-6, 36e-6, 43.5e-6, [1e-6])

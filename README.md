@@ -135,8 +135,8 @@ in frequency.
 | model | model gain at the far end of the supply range against the transistors there, code 3 | 0.021 dB | 0.006 dB | 0.052 dB (fast_cold) | at most 0.5 dB |
 | model | model output at the transistors' code-0 1 dB input, error | 1.08 dB | 0.32 dB | 1.08 dB (slow_cold) | printed |
 | model | supply current within 1% of final after en | 3.86 us | 3.87 us | 8.53 us (slow_hot) | printed |
-| logic_bench | failed checks in Icarus and Verilator, unknown outputs in the reset test (decoder RTL and the model fitted at typ, no transistors) | | 0, 0 | no corners | 0 and 0 |
-| logic_flow | worst setup and hold slack at slow and fast with 5% derate, router violations (routed decoder, kit cells) | | 11.046 ns, 0.703 ns, 0 | no corners | at least 0, at least 0, 0 |
+| logic_bench | failed checks in Icarus and Verilator (the model with the control RTL, fitted at typ, and the sequencer bench on the kit's cell models), unknown outputs in the reset test | | 0, 0 | no corners | 0 and 0 |
+| logic_flow | worst setup, hold, recovery and removal slack at slow and fast with 5% derate, router violations (routed control top with clk at 16 MHz, kit cells; `flow/run.sh` on commit b85292c) | | 10.468, 0.119, 60.495, 0.264 ns, 0 | no corners | at least 0 each, 0 |
 
 On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
 the highest S12 is -93.3 dB at typical and -55.5 dB at slow_hot, against
@@ -262,7 +262,7 @@ make plots          # the datasheet's curves, from the runs of records and touch
 - Icarus Verilog and Verilator for the chip model, its probe and the logic
   bench.
 - OpenROAD-flow-scripts in `$FLOW_HOME` with the ihp-sg13g2 platform, and
-  OpenSTA, for the decoder's flow (`flow/run.sh`).
+  OpenSTA, for the control logic's flow (`flow/run.sh`).
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, pinned in
   `requirements.txt` and installed into `build/venv` by the Makefile.
 
@@ -276,7 +276,7 @@ make plots          # the datasheet's curves, from the runs of records and touch
 | measure | post scripts that turn bench output into figures |
 | rtl, scripts | the gain decoder, the burst sequencer and the control top, their synthesis to kit cells, the logic bench and the long records of the model |
 | model | the real-number SystemVerilog model, its probe and sideband testbenches, the harness that they and the logic benches share, and its typical fit (model/params_typ.txt, written by `make model_params`) |
-| flow | the decoder through the stock OpenROAD flow, its constraints and its timing script |
+| flow | the control top (decoder, clock gate and sequencer) through the stock OpenROAD flow with clk at 16 MHz, its constraints and its timing script |
 | tests | pytest cases for the post scripts, the fit and the model, the logic benches in tests/cases, and the planted faults in tests/faults |
 | signoff | the configurations (gisvane.toml, core.toml), the copies of the locked limits and the pending list; benches/design.toml adds the design runs outside CI |
 | doc | datasheet, design review and design notes, the curves and the scripts that make them and the datasheet's result tables |
