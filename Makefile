@@ -131,6 +131,14 @@ records: model_params
 touchstone: venv extract
 	bash scripts/touchstone.sh
 
+# one burst at typical from the model bench's burst deck, for the datasheet. signoff sim
+# exits 1 on the missed burst rows of signoff/pending, so the plot goes on from the run's
+# files, and fails if the deck left none.
+.PHONY: burst_plot
+burst_plot: venv extract cosim
+	signoff sim $(SIGNOFF) model --corner typ --samples 0 --out build/burst_plot || true
+	python3 doc/burst_plot.py build/burst_plot/spec/model/typ/burst doc/burst_typ.png "typ, transistors, core extracted"
+
 # the datasheet's curves, from the runs above
 plots: records touchstone
 	python3 doc/plots.py build/touchstone build/records doc

@@ -344,6 +344,174 @@ at typical and 8.53 us at the slowest corner (slow_hot). The model
 reproduces this with a delay and a first-order rise that pass 10% and 99%
 of the final current at the same times.
 
+Burst mode
+----------
+
+With burst high the sequencer runs the block on clk, the radio's 16 MHz
+reference. Between packets the RF stages are parked with the reference and
+both loops running on their replicas, and tx brings them up and down again.
+Stage 2 and the keepers ramp on together as a current, one count of 22 a
+clk, and the stage-1 groups then step on one every four clk up to the gain
+code, each step swapping keeper current for unit current. A change of the
+gain pins during a burst steps the groups the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 16 18 26
+
+   * - State
+     - Entered by
+     - RF stages
+     - Bias
+     - Supply current
+   * - off
+     - en low (burst high or low)
+     - off
+     - off
+     - at most 15 uA, clk running
+   * - warm
+     - en rising with burst high
+     - parked
+     - reference and loops settling on their replicas
+     - rising to standby
+   * - standby
+     - 192 clk after the reset release (ready high)
+     - parked
+     - settled, holding vb1 and vb2
+     - at most 1 mA, clk running
+   * - ramp up
+     - tx high in standby, after its two synchroniser flip-flops
+     - stage 2 and keepers ramped on, then the groups stepped to the code
+     - held, ramped gates driven by followers
+     - rising, at most 3 mA a clk
+   * - on
+     - the last group step
+     - on at the code
+     - vb1 and vb2, followers handed back
+     - as in the static mode
+   * - ramp down
+     - tx low
+     - groups stepped off, then stage 2 and keepers ramped off
+     - held
+     - falling back to standby
+
+The figures below come from the burst deck (benches/burst.sp) that the
+model bench runs at each corner, with the core extracted and the other
+blocks on their schematics, in ``signoff sim signoff/gisvane.toml model
+--corner ... --samples 0`` on the files of commit 079e40a (design runs of
+this circuit; ``make test`` runs the same deck). The standby and off
+currents come from the standby bench of the sign-off run of commit d650b5a
+on the same circuit. The deck runs the control logic's gate-level netlist
+in Icarus beside ngspice, and the logic's own supply current (about 17 uA
+in warm at typical) is not included. The output is read in carrier windows
+at set times: before the first group step and after each one, 4 us after
+tx rises and falls, and in the on state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Burst timing, from en or tx
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ready after en
+     - 12.12 us
+     - 12.12 us
+     - 12.12 us
+     - 12.12 us
+   * - supply current 10 % to 90 %, code 3 / code 0
+     - 1.04 / 1.08 us
+     - 1.07 / 1.10 us
+     - 1.12 / 1.16 us
+     - 0.98 / 1.02 us
+   * - output 10 % to 90 % of on, code 3
+     - 0.76 us
+     - 0.76 us
+     - 0.77 us
+     - 0.75 us
+   * - output within 0.5 dB of on, code 3, window after tx
+     - 3.11 us
+     - 3.11 us
+     - 3.11 us
+     - 3.11 us
+   * - output 4 us after tx against on, code 3 / code 0
+     - +0.07 / -0.02 dB
+     - -0.10 / -0.03 dB
+     - -0.23 / -0.07 dB
+     - +0.15 / +0.00 dB
+   * - on state against the static mode, code 3 / code 0
+     - +0.018 / +0.008 dB
+     - +0.010 / +0.003 dB
+     - -0.007 / -0.006 dB
+     - +0.013 / +0.009 dB
+   * - supply current 90 % to 10 % after tx falls, code 3 / code 0
+     - 1.08 / 1.12 us
+     - 1.15 / 1.19 us
+     - 1.15 / 1.20 us
+     - 1.02 / 1.07 us
+   * - end of the ramp down (10 %) after tx falls, code 3 / code 0
+     - 3.00 / 2.24 us
+     - 3.01 / 2.25 us
+     - 3.00 / 2.24 us
+     - 3.00 / 2.24 us
+   * - output 4 us after tx falls against on, code 3 / code 0
+     - -91.2 / -74.1 dB
+     - -82.3 / -64.6 dB
+     - -81.8 / -65.3 dB
+     - -92.9 / -75.8 dB
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Burst currents
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - standby, clk running (limit 1 mA)
+     - 0.66 mA
+     - 0.49 mA
+     - 0.58 mA
+     - 0.78 mA
+   * - off, burst high, clk running (limit 15 uA)
+     - 0.89 uA
+     - 0.47 uA
+     - 1.00 uA
+     - 1.18 uA
+   * - on, code 3 / code 0
+     - 29.8 / 30.7 mA
+     - 19.2 / 19.6 mA
+     - 28.4 / 29.2 mA
+     - 32.6 / 33.7 mA
+   * - largest change from one clk to the next, both codes (limit 3 mA)
+     - 2.15 mA
+     - 1.42 mA
+     - 1.90 mA
+     - 2.80 mA
+
+Ready rises on the 194th clk edge after en, two edges for the reset release
+and 192 counts, so it is fixed in clk and the same at every corner. The
+groups step 35, 39, 43 and 47 clk after tx, and the output at code 3
+settles at the same window at every corner. At code 0 the single group
+comes on at the first of those steps.
+
+Two of the burst's project rows are missed and stand in signoff/pending.
+vdd1 leaves its on-state value by 166 to 263 mV through the ramps and the
+group steps (limit 50 mV), and vb1 4 us after tx is 3.7 mV at typical and
+10.4 mV at slow_hot from its on value (limit 2 mV), because the swaps of
+keeper current for unit current are not current-neutral. The design notes
+give the cause and what was tried. The highest vdd1 in a burst is 1.13 V at
+fast_cold, under the 1.5 V drain-source maximum of the stage-1 devices.
+
+.. image:: burst_typ.png
+
+One burst at code 3 at typical from the same deck (``make burst_plot``).
+The dots are the carrier windows, and the grey line is tx falling. The
+supply current is the mean over each clk period.
+
 Chip model
 ----------
 
@@ -378,21 +546,26 @@ gain code and prints ready's delay after en and the gain's rise, settling
 and fall around tx.
 
 The model bench (``measure/model_bench.py``, a command bench of
-signoff/gisvane.toml) does this at every corner. It runs four ngspice decks
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two at a time:
+signoff/gisvane.toml) does this at every corner. It runs these ngspice decks
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two at a time beside the
+burst deck:
 
 * benches/model_sparam.sp: S-parameters at 2.44 GHz of the chain and of a
   copy split at the stage-2 gates (joined at dc through 1 H), for every code,
   and of the chain at vdd +/- 20 mV,
 * benches/model_compression.sp at code 3 and at code 0, with the input
   stepped in 1.5 dB steps and the input, stage-2 gate and output recorded,
-* benches/model_enable.sp, the supply current as en rises.
+* benches/model_enable.sp, the supply current as en rises,
+* benches/model_supply.sp, the gain against ripple on vdd with the bias
+  nodes free and held,
+* benches/burst.sp, the burst deck of the section above, with the control
+  netlist in Icarus beside ngspice.
 
 It fits the parameters, writes them to model.params in its run folder, runs
 the model in Icarus (model/probe_tb.sv) at the transistors' own inputs and
 prints the comparison. ``make model_params`` copies the typical fit to
 model/params_typ.txt, which the logic bench uses. A corner takes about
-80 s.
+7 min, the burst deck's time.
 
 .. list-table::
    :header-rows: 1
@@ -421,6 +594,55 @@ The code-3 gain agrees to the last digit because the chain and the cascade
 of its two halves are the same small-signal circuit. The code-0 gain is off
 by a few thousandths of a dB because the stage-2 matrix is taken at code 3
 for every code.
+
+In burst mode the model runs through the same burst as the deck, with en
+and tx at the same phase to clk, and is sampled at the deck's carrier
+windows. The settling row compares the window from which each stays within
+0.5 dB of its on state (limit 0.5 us). These come from the model bench runs
+named in the burst section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model in burst mode, code 3
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ready after en, transistors / model
+     - 12.123 / 12.120 us
+     - 12.123 / 12.120 us
+     - 12.123 / 12.120 us
+     - 12.123 / 12.120 us
+   * - output 10 % to 90 %, transistors / model
+     - 0.760 / 0.750 us
+     - 0.760 / 0.750 us
+     - 0.775 / 0.750 us
+     - 0.749 / 0.750 us
+   * - settled window after tx, transistors / model
+     - 3.108 / 3.108 us
+     - 3.108 / 3.108 us
+     - 3.108 / 3.108 us
+     - 3.108 / 3.108 us
+   * - model's own settling time after tx
+     - 2.933 us
+     - 2.933 us
+     - 2.933 us
+     - 2.933 us
+   * - largest difference in the windows after the first group step
+     - 0.26 dB
+     - 0.19 dB
+     - 0.43 dB
+     - 0.29 dB
+
+The transistors' output 10 % to 90 % time is interpolated between windows
+0.25 us apart. The windows after the first three group steps read up to
+0.43 dB under the static codes' gains because vdd1 is still low there (the
+burst_vdd1 row), which the model leaves out. Each thermometer state of the
+groups is a static code, so the model takes the group steps' gains from its
+static fit and their times from the RTL, and nothing more is fitted to the
+burst.
 
 Long records
 ~~~~~~~~~~~~

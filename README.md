@@ -184,16 +184,22 @@ sideband reads -50.7 dBc at slow_cold, -51.2 at slow_hot, -51.6 at typ and
 
 ### Burst mode
 
-These figures come from design runs on the circuit of this commit,
-`signoff sim signoff/gisvane.toml burst standby --corner ... --samples 0`
-(slow_cold's burst run after the operating-point fix of the burst deck),
-with the core extracted and the other blocks on their schematics. The
-`.ci/run` of each commit prints the same figures. The burst bench runs the
-static mode at code 3 from en (its turn-on and a carrier window), then
-code 0, then off, warm, standby, a burst of 7.5 us at code 3 and, with the
-code set to 0 in standby, a burst of 5.5 us at code 0. The control logic
-runs as its gate-level netlist in Icarus beside ngspice (d_cosim), and its
-own supply current is not included.
+These figures come from design runs on the circuit of this commit, with the
+core extracted and the other blocks on their schematics. The burst rows come
+from the burst deck (benches/burst.sp), which the model bench runs at each
+corner beside its own decks, in
+`signoff sim signoff/gisvane.toml model --corner ... --samples 0` on the
+files of commit 079e40a; the model rows come from the same runs. The
+standby rows come from the standby bench of the `signoff run
+signoff/gisvane.toml` of commit d650b5a on this machine, on the same
+circuit. The `.ci/run` of each commit prints the same figures. The burst
+deck runs the static mode at code 3 from en (its turn-on and a carrier
+window), then code 0, then off, warm, standby, a burst of 7.5 us at code 3
+and, with the code set to 0 in standby, a burst of 5.5 us at code 0. The
+control logic runs as its gate-level netlist in Icarus beside ngspice
+(d_cosim), and its own supply current is not included. The model runs
+through the same burst at code 3 with the control RTL inside it, and is
+sampled at the deck's carrier windows.
 
 | Bench | Figure | typ | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -205,6 +211,8 @@ own supply current is not included.
 | burst | supply current rise, 10 % to 90 %, code 3 / code 0 | 1.04 / 1.08 us | 1.07 / 1.10 us | 1.12 / 1.16 us | 0.98 / 1.02 us | 0.5 to 3 us |
 | burst | largest supply-current change in one clk, both codes | 2.15 mA | 1.42 mA | 1.90 mA | 2.80 mA | at most 3 mA |
 | burst | output 10 % to 90 %, through the group steps, code 3 | 0.76 us | 0.76 us | 0.77 us | 0.75 us | printed |
+| burst | first window from which the output stays within 0.5 dB of on, after tx, code 3 | 3.11 us | 3.11 us | 3.11 us | 3.11 us | printed |
+| burst | supply current 90 % to 10 % after tx falls, code 3 / code 0 | 1.08 / 1.12 us | 1.15 / 1.19 us | 1.15 / 1.20 us | 1.02 / 1.07 us | printed |
 | burst | output 4 us after tx against final, code 3 | +0.070 dB | -0.098 dB | -0.226 dB | +0.153 dB | within 0.5 dB |
 | burst | output 4 us after tx against final, code 0 | -0.016 dB | -0.029 dB | -0.074 dB | +0.002 dB | within 0.5 dB |
 | burst | on state against the static mode, code 3 | +0.018 dB | +0.010 dB | -0.007 dB | +0.013 dB | within 0.1 dB |
@@ -219,6 +227,10 @@ own supply current is not included.
 | burst | static code-0 window 3.5 us against 5 us after the change | -0.001 dB | -0.003 dB | -0.006 dB | -0.000 dB | printed |
 | burst | static turn-on, supply current within 1 % after en | 8.40 us | 12.27 us | 10.21 us | 7.52 us | printed |
 | burst | lowest vdd1 in the static turn-on after its set point | 0.863 V | 0.778 V | 0.777 V | 0.950 V | printed |
+| model | ready after en, model (transistors 12.123 us) | 12.120 us | 12.120 us | 12.120 us | 12.120 us | printed |
+| model | output 10 % to 90 %, code 3, model | 0.750 us | 0.750 us | 0.750 us | 0.750 us | printed |
+| model | settled window after tx, model against transistors, code 3 | 0 us | 0 us | 0 us | 0 us | at most 0.5 us |
+| model | largest difference from the transistors in the windows after the first group step | 0.26 dB | 0.19 dB | 0.43 dB | 0.29 dB | printed |
 
 Two project rows are missed and listed in `signoff/pending`: vdd1 through
 the ramp and the group steps (with its attempts recorded in the row) and vb1
@@ -239,6 +251,7 @@ make supply_split   # supply tone by path at slow_cold (benches/design.toml, out
 make crossings      # every bench at the four crossings, and the four corners at k = 0.5 and 0.7
                     # (benches/design.toml, outside CI)
 make model_params   # the model bench at typical, its fit copied to model/params_typ.txt
+make burst_plot     # one burst at typical from the model bench's burst deck, doc/burst_typ.png
 make records        # AM-AM and AM-PM at every code and sidebands against tone frequency from the model,
                     # with the transistors' sidebands at 1, 10 and 50 MHz
 make touchstone     # S-parameters of every code and corner in build/touchstone
@@ -275,7 +288,7 @@ make plots          # the datasheet's curves, from the runs of records and touch
 | benches | the ngspice decks named in the tables, the model bench's own decks, and the burst benches' shared circuit (burst_circuit.inc) with the d_cosim wrapper of the control netlist (control_cosim.v) |
 | measure | post scripts that turn bench output into figures |
 | rtl, scripts | the gain decoder, the burst sequencer and the control top, their synthesis to kit cells, the logic bench and the long records of the model |
-| model | the real-number SystemVerilog model, its probe and sideband testbenches, the harness that they and the logic benches share, and its typical fit (model/params_typ.txt, written by `make model_params`) |
+| model | the real-number SystemVerilog model on the chip's pins with the control RTL inside, its probe, sideband and burst testbenches, the harness that they and the logic benches share, and its typical fit (model/params_typ.txt, written by `make model_params`) |
 | flow | the control top (decoder, clock gate and sequencer) through the stock OpenROAD flow with clk at 16 MHz, its constraints and its timing script |
 | tests | pytest cases for the post scripts, the fit and the model, the logic benches in tests/cases, and the planted faults in tests/faults |
 | signoff | the configurations (gisvane.toml, core.toml), the copies of the locked limits and the pending list; benches/design.toml adds the design runs outside CI |
