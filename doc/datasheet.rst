@@ -519,9 +519,9 @@ model/gisvane_model.sv is a real-number SystemVerilog model on the complex
 envelope at 2.44 GHz. It runs in Icarus Verilog and in Verilator. For an
 incident input wave x it gives the voltage y across the load:
 
-* stage 1, input-referred: u = x rapp(|x|; a1, p1) exp(j phi(|x|; a1, phimax1))
+* stage 1, input-referred: u = x rapp(\|x\|; a1, p1) exp(j phi(\|x\|; a1, phimax1))
 * code and supply: v = G(code) u (1 + s_mag (vdd - vdd0)) exp(j s_phase (vdd - vdd0))
-* stage 2, output-referred: y = g_on(t) v rapp(|v|; a2, p2) exp(j phi(|v|; a2, phimax2))
+* stage 2, output-referred: y = g_on(t) v rapp(\|v\|; a2, p2) exp(j phi(\|v\|; a2, phimax2))
 
 with rapp(A; a, p) = (1 + (A/a)\ :sup:`2p`)\ :sup:`-1/2p` and
 phi(A; a, phimax) = phimax (A/a)\ :sup:`2` / (1 + (A/a)\ :sup:`2`).
@@ -638,8 +638,8 @@ named in the burst section.
 
 The transistors' output 10 % to 90 % time is interpolated between windows
 0.25 us apart. The windows after the first three group steps read up to
-0.43 dB under the static codes' gains because vdd1 is still low there (the
-burst_vdd1 row), which the model leaves out. Each thermometer state of the
+0.43 dB under the static codes' gains while vdd1 and the bias are still
+settling from the steps, which the model leaves out. Each thermometer state of the
 groups is a static code, so the model takes the group steps' gains from its
 static fit and their times from the RTL, and nothing more is fitted to the
 burst.

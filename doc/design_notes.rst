@@ -32,8 +32,8 @@ Over-neutralized stage 1
 ------------------------
 
 In the sparam bench, with Cn1 drawn as 3.7 um squares the gain read 2 dB
-higher, but |S12| was only -48 dB and K fell as Cn1 grew. The neutralization was past its null and
-the extra gain was positive feedback. Sweeping Cn1 put the |S12| null at
+higher, but \|S12\| was only -48 dB and K fell as Cn1 grew. The neutralization was past its null and
+the extra gain was positive feedback. Sweeping Cn1 put the \|S12\| null at
 about 2.8 um squares (-70 dB), which is the size used. Cn2 was swept the
 same way and set below its null (20.6 um squares), since 50% more gave K
 below 1.
@@ -915,8 +915,8 @@ them, the specification's rows first, so the burst bench, whose rows are
 the project's, started last. In the sign-off run of commit d650b5a on this
 machine (``signoff run signoff/gisvane.toml``, 1727 s with two design jobs
 beside it) the burst runs started 850 to 919 s in and took 640 to 670 s
-each, and the spec check ended at 1554 s; the supply-tone runs, the longest
-of the others, had ended at 727 s. The model bench starts at about 340 s,
+each. The spec check ended at 1554 s, while the supply-tone runs, the
+longest of the others, had ended at 727 s. The model bench starts at about 340 s,
 because the model's rows are the specification's. The model bench now runs
 the burst deck beside its own decks, prints the burst figures under its own
 name (model.settle3_db and so on) and runs the model through the same
@@ -940,15 +940,16 @@ to clk as in the deck, and compares. At typical (the run above) the model
 reads ready 12.120 us after en against 12.123 us, the output's 10 % to 90 %
 time 0.750 us against 0.760 us, and settles within 0.5 dB at the same
 window, 3.108 us after tx (the model's own settling time is 2.933 us, at
-its last group step). The largest difference in the ramp windows is
-0.256 dB: the transistors' windows after the first three group steps read
-0.16 to 0.26 dB under the static codes' gains, because vdd1 is then still
-100 to 170 mV under its on value (the burst_vdd1 row). A term for that dip
-would be fitted to the same windows that it is compared with, so the model
-leaves it out and the bench prints the difference. At the other corners
-(the same command with ``--corner slow_hot,slow_cold,fast_cold``) the
-settled windows agree as well, and the largest window difference is
-0.19 dB at slow_cold and 0.43 dB at slow_hot.
+its last group step). The transistors' windows after the first three group
+steps read 0.18 to 0.26 dB under the static codes' gains at typical, while
+vdd1 is 63 to 12 mV under its on value at those windows. We have not split
+that shortfall between vdd1, vb1 and the stepped gates still settling. A
+term for it would be fitted to the same windows that it is compared with,
+so the model leaves it out and the bench prints the difference. At the
+other corners (the same command with ``--corner slow_hot,slow_cold,fast_cold``)
+the settled windows agree as well, and the largest window difference is
+0.19 dB at slow_cold and 0.43 dB at slow_hot, where vdd1 is 144 mV low at
+the first of those windows.
 
 The control top through the flow with a real clock
 --------------------------------------------------
@@ -960,8 +961,8 @@ designing (``SIGNOFF_DIR=... flow/run.sh`` on commit b85292c, about 80 s on
 two cores), it read a setup slack of 10.468 ns (the static path from burst
 to ramp[2] at slow), a hold slack of 0.119 ns (the back-to-back synchroniser
 flip-flops at fast), a recovery slack of 60.495 ns and a removal slack of
-0.264 ns on reset_n, and no router violation. The die is as before; the
-control top fills 41 % of its core.
+0.264 ns on reset_n, and no router violation. The die is as before, and
+the control top fills 41 % of its core.
 
 Traps on the way, each with its fix:
 
@@ -972,9 +973,9 @@ Traps on the way, each with its fix:
   The asynchronous inputs are now cut at the flip-flops that exist to take
   them, and the two clocks are cut from each other.
 * CTS placed dummy loads whose outputs drive no net, which left seven
-  drivers without parasitics; CTS_ARGS adds -dont_use_dummy_load.
+  drivers without parasitics. CTS_ARGS adds -dont_use_dummy_load.
 * An SDC pattern that matches nothing only warns, and its exception is
-  lost; the timing script now fails on any message from read_sdc.
+  lost. The timing script now fails on any message from read_sdc.
 * Recovery and removal come out of the same max and min searches as setup
   and hold, and a path group that does not exist only warns, so the script
   splits the paths by their check and fails when no recovery or removal
