@@ -17,10 +17,11 @@ Rsrc_g1 g1_src gain1 1k
 Vg0 g0_src 0 dc {vdd}
 Rsrc_g0 g0_src gain0 1k
 
-
-* the radio's 16 MHz reference, 1 ns edges through 100 Ohm
-Vclk clk_src 0 dc 0 pulse(0 {vdd} 20n 1n 1n 30.25n 62.5n)
-Rsrc_clk clk_src clk 100
+* The radio's 16 MHz reference runs inside the logic's Icarus run from 20.5 ns
+* on (+clk_start_ns below), where a pulse source here would cross vdd/2. Each
+* edge of a pulse source is a breakpoint that costs about 16 time steps, and
+* the analog circuit sees clk only through the logic.
+Vclk clk 0 dc 0
 
 * 100 Ohm differential source at rest, and the PA input
 Rs_p in_p 0 50
@@ -29,7 +30,7 @@ Rpa out_p out_n 100
 Cpa out_p out_n 200f
 
 .include $ROOT/benches/burst_circuit.inc
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/control"]
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/control", "+clk_start_ns=20.5"]
 
 .control
 set wr_singlescale

@@ -990,3 +990,31 @@ step, so that at code 3 all fifteen units would switch at one clk edge.
 The logic bench on a copy with the patch (scripts/logic_bench.sh) read 929
 failed checks in each simulator's sequencer bench and none in the model's,
 so the sign-off's fault check runs the logic bench on it.
+
+The standby bench's clock inside the logic
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit 7cad829 was green in 28 min 39 s,
+more than the 26 min 49 s of commit d650b5a. The spec check took 1186 s
+against 1554 s in the sign-off run above, but the fault check took 298 s
+against 172 s: with five planted faults each fault's run gets one core,
+and the keeper fault ran the standby bench at the four corners two at a
+time, 294 s in all, with cores idle beside it. The standby bench spent most
+of its steps on clk's edges: each edge of the pulse source is a breakpoint
+of about 16 time steps, and the analog circuit sees clk only through the
+logic. The control netlist's Icarus wrapper (benches/control_cosim.v) now
+makes its own 16 MHz clk when the deck passes +clk_start_ns in sim_args,
+and the standby deck does so from 20.5 ns, where its pulse source crossed
+vdd/2. Alone at typical the bench ran in 28 s with 3200 time points against
+72 s with 7653, and read the same figures within 0.03 % (ready 1.2 ns
+earlier, from the bridge's threshold). Through signoff at the four corners
+(``signoff sim signoff/gisvane.toml standby --corner ... --samples 0``) the
+figures agree with the sign-off run of d650b5a in the same way, and the
+keeper fault on a patched copy read 7.8 to 13.6 mA of standby current
+against 1 mA at slow_cold, fast_cold and slow_hot, and 12.4 mA at typical.
+
+The same clock in the burst deck failed at typical: ngspice stopped with
+"time reversal in Icarus Shim VPI" 0.75 us into the ramp, where Icarus had
+run ahead to its next clk edge and ngspice then cut a time step back. The
+burst deck keeps its pulse source, whose edges are breakpoints that ngspice
+reaches before Icarus moves.

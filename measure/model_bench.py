@@ -93,10 +93,10 @@ def simulate_burst(folder):
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
     title, body = (ROOT / BURST_DECK).read_text().split("\n", 1)
-    quoted = f'sim_args=["$ROOT/{COSIM}"]'
+    quoted = f'sim_args=["$ROOT/{COSIM}"'
     if quoted not in body:
         raise MeasureError(f"{BURST_DECK} names no {quoted}")
-    body = body.replace(quoted, 'sim_args=["./cosim_control"]')
+    body = body.replace(quoted, 'sim_args=["./cosim_control"')
 
     # the deck's own include files, with the project's root written in
     def localise(match):
