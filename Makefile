@@ -81,11 +81,17 @@ extract: layout
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
+# The core's own run starts beside the whole circuit's, whose last minutes leave
+# cores idle while the model bench's burst decks finish.
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(SIGNOFF)
-	signoff run signoff/core.toml
+	mkdir -p build
+	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	status=0; signoff run $(SIGNOFF) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log; \
+	exit $$status
 
 # design runs outside CI: the supply tone by path, and the crossings of the
 # specification's ranges, each in its own folder under build/
