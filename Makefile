@@ -81,13 +81,13 @@ extract: layout
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
-# The core's own run starts beside the whole circuit's, whose last minutes leave
-# cores idle while the model bench's burst decks finish.
+# The core's own run starts beside the whole circuit's at low priority, so that it
+# takes the cores that the whole circuit's planted faults leave idle at its end.
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	mkdir -p build
-	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	nice -n 10 signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; signoff run $(SIGNOFF) || status=1; \
 	wait $$core || status=1; \
 	cat build/signoff_core.log; \
