@@ -1018,3 +1018,50 @@ The same clock in the burst deck failed at typical: ngspice stopped with
 run ahead to its next clk edge and ngspice then cut a time step back. The
 burst deck keeps its pulse source, whose edges are breakpoints that ngspice
 reaches before Icarus moves.
+
+CI time
+-------
+
+``time .ci/run`` on clean clones on this machine, one run a commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Commit and change
+     - Wall
+     - User
+     - Spec check
+     - Faults
+   * - 7cad829, burst deck in the model bench
+     - 28 min 39 s
+     - 163 min
+     - 1186 s
+     - 298 s
+   * - 6833c91, standby bench's clk inside the logic
+     - 30 min 51 s
+     - 194 min
+     - 1454 s
+     - 164 s
+   * - 5490c73, core's sign-off beside, burst deck at nice -5
+     - 26 min 59 s
+     - 182 min
+     - 1360 s
+     - 209 s
+   * - 127dd48, core's sign-off at nice 10
+     - 27 min 8 s
+     - 190 min
+     - 1366 s
+     - 222 s
+
+The same runs took 20 to 30 % longer in the run of 6833c91 than in the one
+before it (the compression runs 280 s against 230 s, the supply-tone runs
+640 s against 500 s), with less work to do, so the machine's speed moved
+by about that much between runs, and one run's wall time carries that
+uncertainty. The runs are CPU-bound: the user time over eight cores is 20
+to 24 min of each. What is left over is mostly the fault check, where
+signoff gives each of the five planted faults one of the eight cores, so
+the keeper fault ran the standby bench's four corners one after the other
+(about 200 s) beside idle cores. The whole circuit's run now asks signoff
+for twice the machine's cores, which gives each fault three. A 2-core
+machine would still take far over 30 minutes.
