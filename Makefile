@@ -83,15 +83,12 @@ layout_picture: layout
 
 # The core's own run starts beside the whole circuit's at low priority, so that it
 # takes the cores that the whole circuit's planted faults leave idle at its end.
-# signoff splits its -j cores evenly between the planted faults, one each for five
-# faults on eight cores, which runs each fault's corners one at a time. The whole
-# circuit's run therefore asks for twice the cores that the machine has.
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	mkdir -p build
 	nice -n 10 signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	status=0; signoff run $(SIGNOFF) -j $$((2 * $$(nproc))) || status=1; \
+	status=0; signoff run $(SIGNOFF) || status=1; \
 	wait $$core || status=1; \
 	cat build/signoff_core.log; \
 	exit $$status

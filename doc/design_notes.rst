@@ -1062,6 +1062,9 @@ uncertainty. The runs are CPU-bound: the user time over eight cores is 20
 to 24 min of each. What is left over is mostly the fault check, where
 signoff gives each of the five planted faults one of the eight cores, so
 the keeper fault ran the standby bench's four corners one after the other
-(about 200 s) beside idle cores. The whole circuit's run now asks signoff
-for twice the machine's cores, which gives each fault three. A 2-core
-machine would still take far over 30 minutes.
+(about 200 s) beside idle cores. Asking signoff for twice the machine's
+cores would give each fault three, but it also runs sixteen benches at once
+in the spec check: in the run of commit 38d56e7 the supply-tone runs were
+still going 1434 s in, against about 940 s before, and the run was stopped
+there. The whole circuit's run keeps the machine's cores. A 2-core machine
+would still take far over 30 minutes.
