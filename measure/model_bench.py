@@ -35,6 +35,9 @@ COSIM = "build/cosim/control"
 BIAS_NODES = ("vdd1", "vb1", "vb2")
 HOLD_TOLERANCE = 1e-4
 STATIC_TOLERANCE_PCT = 5.0
+# the fit that chip simulations and the logic bench use, written by make model_params
+COMMITTED_FIT = "model/params_typ.txt"
+FITTED_AT = re.compile(r"^# fitted at corner (\w+), ", re.M)
 MODEL_SOURCES = ("model/gisvane_model.sv", "rtl/control.sv", "rtl/sequencer.sv", "rtl/gain_ctrl.sv")
 KIT_CELLS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op"
@@ -354,6 +357,24 @@ def burst_comparison(folder, parameters):
     return result
 
 
+def committed_fit(folder, vdd, transistor_turn_on):
+    """The committed fit's turn-on at code 3 against the transistors', printed only at the corner
+    that the fit names, since it stands for that corner alone."""
+    path = ROOT / COMMITTED_FIT
+    if not path.is_file():
+        raise MeasureError(f"no committed fit {COMMITTED_FIT}")
+    fitted_at = FITTED_AT.search(path.read_text())
+    if not fitted_at:
+        raise MeasureError(f"{COMMITTED_FIT} names no corner in its header")
+    if fitted_at.group(1) != os.environ.get("SIGNOFF_CORNER"):
+        return {}
+    run_folder = folder / "committed"
+    run_folder.mkdir(exist_ok=True)
+    _, _, turn_on = probe(run_folder, path, [(3, 1e-3, vdd)])
+    return {"committed_turn_on_us": turn_on * 1e6,
+            "committed_turn_on_error_pct": 100 * abs(turn_on - transistor_turn_on) / transistor_turn_on}
+
+
 def far_ends(vdd):
     """Ends of the supply range away from this vdd, which are both ends for a vdd inside the range."""
     low, high = SUPPLY_RANGE
@@ -446,6 +467,7 @@ def figures(folder, vdd):
     result["model_vdd_sensitivity_db_per_v"] = (model_fit.db(model_high) - model_fit.db(model_low)) / (v_high - v_low)
     result["transistor_turn_on_us"] = transistor["turn_on"] * 1e6
     result["model_turn_on_us"] = model_turn_on * 1e6
+    result.update(committed_fit(folder, vdd, transistor["turn_on"]))
     result["off_current_ua"] = transistor["off_current"] * 1e6
     result["split_coupling_db"] = transistor["split_coupling_db"]
 

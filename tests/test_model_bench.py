@@ -226,3 +226,31 @@ def test_burst_run_needs_clk_first(tmp_path):
     with pytest.raises(MeasureError, match="before clk starts"):
         model_bench.burst_run(tmp_path, ROOT / "tests/cases/model_typ_example.params",
                               24e-6, 23e-6, 36e-6, 43.5e-6, [1e-6])
+
+
+def committed(tmp_path, monkeypatch, header):
+    """The example fit under a header, standing in for the committed fit."""
+    path = tmp_path / "params_typ.txt"
+    path.write_text(header + (ROOT / "tests/cases/model_typ_example.params").read_text())
+    monkeypatch.setattr(model_bench, "COMMITTED_FIT", str(path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+
+
+def test_committed_fit_against_the_transistors(tmp_path, monkeypatch):
+    """The example fit turns on at t_delay + tau ln 100 = 0.3 + 0.5 * 4.605 us; the transistors
+    here take a tenth longer."""
+    committed(tmp_path, monkeypatch, "# fitted at corner typ, 1.2 V, to nothing (a test)\n")
+    found = model_bench.committed_fit(tmp_path, 1.2, 1.1 * 2.6026e-6)
+    assert found["committed_turn_on_us"] == pytest.approx(2.6026, abs=2e-3)
+    assert found["committed_turn_on_error_pct"] == pytest.approx(100 / 11, abs=0.1)
+
+
+def test_committed_fit_only_at_its_corner(tmp_path, monkeypatch):
+    committed(tmp_path, monkeypatch, "# fitted at corner slow_hot, 1.08 V, to nothing (a test)\n")
+    assert model_bench.committed_fit(tmp_path, 1.2, 8e-6) == {}
+
+
+def test_committed_fit_needs_its_corner(tmp_path, monkeypatch):
+    committed(tmp_path, monkeypatch, "")
+    with pytest.raises(MeasureError, match="names no corner"):
+        model_bench.committed_fit(tmp_path, 1.2, 8e-6)
