@@ -212,7 +212,8 @@ hold the model against the transistors of the same run), written by
 column of the README holds the same benches with the core on its schematic,
 at typical. On the schematic at typical the model bench read 15.86 dB of
 S21 at code 3 and a model error of 0.000 dB, and the noise bench
-read 8.71 dB at code 3.
+read 8.71 dB at code 3. The turn-on after en, on the circuit of a later
+commit, is under Turn-on.
 
 .. include:: results.rst
 
@@ -337,12 +338,40 @@ Turn-on
 -------
 
 The model bench raises en through 1 kOhm with a 1 ns edge while the supply
-is up and records the supply current. The two stages come up one after the
-other as each replica loop slews its dominant capacitor, and the stage-1
-feed follows. The current is within 1% of its final value 3.87 us after en
-at typical and 8.53 us at the slowest corner (slow_hot). The model
-reproduces this with a delay and a first-order rise that pass 10% and 99%
-of the final current at the same times.
+is up, at code 3, and records the supply current. The replica loops bring
+both stages' gate bias up, and the stage-1 feed sets the time: its error
+pair slews the pass gate with about 5 uA (design notes, static turn-on with
+the mirror load). These figures come from ``signoff sim
+signoff/gisvane.toml model --corner ... --samples 0`` on commit 17e311b,
+with the core drawn and extracted and the other blocks on their schematics.
+slow_cold is the slowest corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Supply current within 1 % of final after en
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - transistors
+     - 8.385 us
+     - 10.215 us
+     - 12.239 us
+     - 7.495 us
+   * - model, fitted at the corner
+     - 8.385 us
+     - 10.216 us
+     - 12.240 us
+     - 7.496 us
+
+The model reproduces each with a delay and a first-order rise that pass
+10 % and 99 % of the final current at the same times. Its typical fit is
+model/params_typ.txt, which chip simulations use, and the model bench
+compares that file's turn-on with the transistors' at typical (row
+model_committed_turn_on, at most 5 %). A radio sequence that transmits at
+full gain at every corner waits for the slow_cold time after en.
 
 Burst mode
 ----------

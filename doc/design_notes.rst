@@ -1068,3 +1068,29 @@ in the spec check: in the run of commit 38d56e7 the supply-tone runs were
 still going 1434 s in, against about 940 s before, and the run was stopped
 there. The whole circuit's run keeps the machine's cores. A 2-core machine
 would still take far over 30 minutes.
+
+Stale typical fit of the chip model
+-----------------------------------
+
+model/params_typ.txt, which chip simulations and the logic bench use, still
+held the fit of commit a2c9775: t_delay 1.713 us and tau 0.468 us, which
+turn on 3.87 us after en. The stage-1 feed's mirror load and the burst
+blocks had since made the circuit's turn-on 8.385 us at typical. The model
+bench fitted each corner in its own run folder and printed the transistors'
+turn-on, and the logic bench checked the model against its own parameters,
+so no run compared the committed file with the circuit.
+
+The model bench now runs the committed fit in Icarus at the corner that its
+header names and prints its turn-on against the transistors'. The row
+model_committed_turn_on holds the difference to 5 %, which is 0.42 us at
+typical and under a tenth of the spread over the corners (7.495 to
+12.239 us), so a circuit change that moves the turn-on by more fails the
+row until ``make model_params`` is run again. On the old fit the row read
+53.8 % (3.870 against 8.385 us, extracted core) in ``signoff sim
+signoff/gisvane.toml model --corner typ --samples 0`` on commit 17e311b.
+``make model_params`` copies that run's fit into model/ (commit 3a4b8d2):
+t_delay 3.185 us and tau 1.129 us, a turn-on of 8.385 us, and gains 0.02 to
+0.04 dB lower than the old file's. A design run of the same bench on
+3a4b8d2 read 0.002 % (8.385 against 8.385 us), and wrote the same fit.
+The long records (``make records``) and their plots in the datasheet still
+come from the fit of a2c9775, and name that run.

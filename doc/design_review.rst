@@ -454,6 +454,12 @@ read wrong.
      - medium
      - Bleed in standby at most about 0.4 mA.
      - standby_current row
+   * - DR53
+     - The committed typical fit kept an older circuit's turn-on (3.87 us
+       against 8.39 us), since no run compared it with the transistors.
+     - medium
+     - Fit regenerated; the model bench runs the committed fit at typical.
+     - model_committed_turn_on row
 
 The feed's review was made with the specification, the plan and the
 proposed netlists alone, by hand calculation and probe decks of the feed by

@@ -43,7 +43,6 @@ TABLES = {
         ("model", "stage1_current_ma", "stage-1 current, code 3", "mA", 2),
         ("model", "stage2_current_ma", "stage-2 current, code 3", "mA", 2),
         ("model", "off_current_ua", "supply current with en low", "uA", 1),
-        ("model", "transistor_turn_on_us", "supply current within 1% of final after en", "us", 2),
     ],
     "Bias": [
         ("loop", "pm1_deg", "phase margin, loop 1", "deg", 1),
@@ -78,7 +77,6 @@ TABLES = {
         ("model", "code0_compression_error_db", "model error there", "dB", 2),
         ("model", "transistor_vdd_sensitivity_db_per_v", "transistors, gain against vdd, code 3", "dB/V", 2),
         ("model", "model_vdd_sensitivity_db_per_v", "model, gain against vdd", "dB/V", 2),
-        ("model", "model_turn_on_us", "model, settled after en", "us", 2),
     ],
 }
 WORST_OF_MANY = {"ref_error_pct": max}
