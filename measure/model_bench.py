@@ -30,6 +30,10 @@ DECKS = {
     "supply": ("benches/model_supply.sp", {}),
 }
 BURST_DECK = "benches/burst.sp"
+# Longest first, so that three workers end close together: at typical in the
+# .ci/run of commit 30a0edf the decks took 1228, 1077, 862, 418, 407 and 96 s
+# in this order, beside the other benches.
+RUN_ORDER = ("compress0", "burst", "sparam", "compress3", "supply", "enable")
 MODEL_CLK_START_NS = 31.25
 COSIM = "build/cosim/control"
 BIAS_NODES = ("vdd1", "vb1", "vb2")
@@ -495,9 +499,11 @@ def main():
     folder, vdd = environment()
     (folder / "split.spice").write_text(split_top.split((ROOT / "circuits/gisvane.spice").read_text()))
 
-    # the burst deck beside two of the others at a time, each in its own folder
+    # three decks at a time, each in its own folder
+    if sorted(RUN_ORDER) != sorted(("burst", *DECKS)):
+        raise MeasureError("RUN_ORDER does not name every deck once")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        for future in [pool.submit(simulate, folder, name) for name in ("burst", *DECKS)]:
+        for future in [pool.submit(simulate, folder, name) for name in RUN_ORDER]:
             future.result()
     for key, value in figures(folder, vdd).items():
         if not math.isfinite(value):

@@ -12,7 +12,7 @@ SWEEP = (0.1e9, 10e9)
 MATCH_FLOOR = 1e-10
 
 
-def load(folder, code):
+def load(folder, code, sweep=SWEEP):
     path = folder / f"sparam_code{code}.s2p"
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -27,8 +27,8 @@ def load(folder, code):
         raise MeasureError(f"{path}: reference impedance is not {LOAD:g} ohm")
     if not np.all(np.isfinite(network.s)):
         raise MeasureError(f"{path}: non-finite S-parameters")
-    if network.f[0] > SWEEP[0] * 1.001 or network.f[-1] < SWEEP[1] * 0.999:
-        raise MeasureError(f"{path}: sweep does not cover 0.1 to 10 GHz")
+    if network.f[0] > sweep[0] * 1.001 or network.f[-1] < sweep[1] * 0.999:
+        raise MeasureError(f"{path}: sweep does not cover {sweep[0] / 1e9:g} to {sweep[1] / 1e9:g} GHz")
     return network
 
 

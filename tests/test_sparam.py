@@ -5,6 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
+import isolation
 import sparam
 from helpers import call, command, write_s2p
 
@@ -257,3 +258,22 @@ def test_match_takes_worst_code(tmp_path, worst, other):
     code3 = (0.5, 0.6) if worst == 3 else (0.1, 0.05)
     assert result["s11_db"] == pytest.approx(20 * math.log10(code3[0]), abs=1e-4)
     assert result["s22_db"] == pytest.approx(20 * math.log10(code3[1]), abs=1e-4)
+
+
+BAND_ONLY = np.linspace(2.4e9, 2.5e9, 21)
+
+
+def test_isolation_alone_over_the_band(tmp_path):
+    """The core's bench sweeps the band alone; its worst |S12| is the full bench's figure."""
+    networks = amplifier(BAND_ONLY)
+    networks[2][np.isclose(BAND_ONLY, 2.5e9), 0, 1] = 0.03
+    write_codes(tmp_path, BAND_ONLY, networks)
+    assert call(isolation, tmp_path).figures == {"isolation_db": pytest.approx(20 * math.log10(0.03), abs=1e-3)}
+    assert call(sparam, tmp_path).stderr.endswith("sweep does not cover 0.1 to 10 GHz")
+
+
+def test_isolation_alone_needs_the_band(tmp_path):
+    narrow = np.linspace(2.41e9, 2.5e9, 19)
+    write_codes(tmp_path, narrow, amplifier(narrow))
+    outcome = call(isolation, tmp_path)
+    assert outcome.code == 1 and outcome.stderr.endswith("sweep does not cover 2.4 to 2.5 GHz")
