@@ -1053,6 +1053,11 @@ CI time
      - 190 min
      - 1366 s
      - 222 s
+   * - 30a0edf, committed fit's turn-on row, on a slower machine
+     - 44 min 53 s (core's sign-off failed)
+     - 312 min
+     - 2330 s
+     - 279 s
 
 The same runs took 20 to 30 % longer in the run of 6833c91 than in the one
 before it (the compression runs 280 s against 230 s, the supply-tone runs
@@ -1068,6 +1073,23 @@ in the spec check: in the run of commit 38d56e7 the supply-tone runs were
 still going 1434 s in, against about 940 s before, and the run was stopped
 there. The whole circuit's run keeps the machine's cores. A 2-core machine
 would still take far over 30 minutes.
+
+The run of 30a0edf found the machine about 1.6 times slower than in the
+runs above: the standby deck alone at typical took 44 s against 28 s, and
+the user time was 312 min for about the same work. The supply-tone runs took
+1360 to 1450 s and the model bench 1510 to 1590 s, and the core's sign-off
+failed, because its sparam runs on Magic's netlist, at nice 10, had not
+finished after their 30 minutes (typical had done code 0 of 4). The core's
+one row is the isolation from 2.4 to 2.5 GHz, so signoff/core.toml now runs
+benches/core_isolation.sp, which sweeps that band alone (21 points a code)
+without the wide sweep and the common-mode run: 52 s alone at typical, with
+the same figures as the whole bench (-93.4 dB at typical, -55.5 dB at
+slow_hot). In the model bench the three workers now take the decks longest
+first (compress0, burst, sparam, then compress3, supply, enable); in that
+run the last deck at typical ended at 1581 s, where this order gives about
+1495 s. On a machine that slow the whole circuit's spec check alone needs
+about 39 min of its 8 cores, so the 30 minutes hold only at the speed of
+the runs above.
 
 Stale typical fit of the chip model
 -----------------------------------

@@ -141,8 +141,11 @@ in frequency.
 
 On Magic's netlist as it is (signoff/core.toml, the same `make test` run),
 the highest S12 is -93.3 dB at typical and -55.5 dB at slow_hot, against
--30 dB; the same sparam runs read 22.2 dB of gain and a top step of
-5.04 dB at typical (4.82 dB at slow_hot). Both stretch rows are met at every
+-30 dB. signoff/core.toml then ran the whole sparam bench, which also read
+22.2 dB of gain and a top step of 5.04 dB at typical (4.82 dB at slow_hot)
+there; it now runs benches/core_isolation.sp, the band alone, which read
+-93.4 dB at typical and -55.5 dB at slow_hot (`signoff sim signoff/core.toml
+sparam --corner ... --samples 0` on the files of commit c791e5e). Both stretch rows are met at every
 corner: the sideband at -51.2 dBc or lower and the isolation at -59.0 dB or
 better.
 
