@@ -81,13 +81,13 @@ extract: layout
 layout_picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
-# The core's own run starts beside the whole circuit's at low priority, so that it
-# takes the cores that the whole circuit's planted faults leave idle at its end.
+# The core's own run starts beside the whole circuit's, at the same priority: its
+# runs are short, and at low priority they waited behind the whole circuit's.
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	mkdir -p build
-	nice -n 10 signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; signoff run $(SIGNOFF) || status=1; \
 	wait $$core || status=1; \
 	cat build/signoff_core.log; \

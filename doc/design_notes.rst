@@ -1058,6 +1058,11 @@ CI time
      - 312 min
      - 2330 s
      - 279 s
+   * - e8e6a9f, the core's isolation bench, longest decks first
+     - 39 min 19 s (core's sign-off failed)
+     - 280 min
+     - 2075 s
+     - 223 s
 
 The same runs took 20 to 30 % longer in the run of 6833c91 than in the one
 before it (the compression runs 280 s against 230 s, the supply-tone runs
@@ -1087,8 +1092,12 @@ the same figures as the whole bench (-93.4 dB at typical, -55.5 dB at
 slow_hot). In the model bench the three workers now take the decks longest
 first (compress0, burst, sparam, then compress3, supply, enable); in that
 run the last deck at typical ended at 1581 s, where this order gives about
-1495 s. On a machine that slow the whole circuit's spec check alone needs
-about 39 min of its 8 cores, so the 30 minutes hold only at the speed of
+1495 s. In the run of e8e6a9f the core's fast_cold run still had not
+finished after 30 minutes: at nice 10 beside the whole circuit's runs it
+had done three codes in 21 min, a run of 52 s alone. The core's sign-off
+now runs at the same priority as the whole circuit's. On a machine that
+slow the whole circuit's spec check needs about 35 min of its 8 cores (280
+min of user time in that run), so the 30 minutes hold only at the speed of
 the runs above.
 
 Stale typical fit of the chip model
