@@ -3,8 +3,9 @@ Gisvane reverse isolation in band at every gain code (the core's own bench)
 * The core's sign-off judges one figure, |S12| from 2.4 to 2.5 GHz over the
 * codes, on Magic's netlist with a device for every finger. The sparam bench
 * sweeps 0.1 to 10 GHz for stability and the common mode as well, which on
-* that netlist takes the longest of the core's runs; here only the band is
-* swept, at 5 MHz steps against the sparam bench's 20 MHz.
+* that netlist, beside the whole circuit's sign-off, did not end within 30
+* minutes a corner; here only the band is swept, at 5 MHz steps against the
+* sparam bench's 20 MHz.
 .options klu
 
 Vdd vdd 0 {vdd}

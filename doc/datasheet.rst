@@ -355,7 +355,7 @@ slow_cold is the slowest corner.
      - slow_hot
      - slow_cold
      - fast_cold
-   * - transistors
+   * - transistors, enable deck (fitted)
      - 8.385 us
      - 10.215 us
      - 12.239 us
@@ -365,13 +365,22 @@ slow_cold is the slowest corner.
      - 10.216 us
      - 12.240 us
      - 7.496 us
+   * - transistors, burst deck's static turn-on (no fit uses it)
+     - 8.395 us
+     - 10.208 us
+     - 12.270 us
+     - 7.520 us
 
-The model reproduces each with a delay and a first-order rise that pass
-10 % and 99 % of the final current at the same times. Its typical fit is
-model/params_typ.txt, which chip simulations use, and the model bench
-compares that file's turn-on with the transistors' at typical (row
-model_committed_turn_on, at most 5 %). A radio sequence that transmits at
-full gain at every corner waits for the slow_cold time after en.
+The model's delay and first-order rise are fitted to pass 10 % and 99 % of
+the enable deck's final current at the same times, so the first two rows
+agree by construction. The burst deck turns the whole top on from the off
+state in its own transient (section Burst mode), and the model is within
+0.12 % (typ), 0.08 % (slow_hot), 0.25 % (slow_cold) and 0.32 % (fast_cold)
+of it. The typical fit is model/params_typ.txt, which chip simulations
+use, and the model bench compares that file's turn-on with the burst
+deck's at typical (row model_committed_turn_on, at most 5 %). A radio
+sequence that transmits at full gain at every corner waits for the
+slow_cold time after en.
 
 Burst mode
 ----------

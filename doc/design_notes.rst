@@ -1112,16 +1112,21 @@ turn-on, and the logic bench checked the model against its own parameters,
 so no run compared the committed file with the circuit.
 
 The model bench now runs the committed fit in Icarus at the corner that its
-header names and prints its turn-on against the transistors'. The row
-model_committed_turn_on holds the difference to 5 %, which is 0.42 us at
-typical and under a tenth of the spread over the corners (7.495 to
-12.239 us), so a circuit change that moves the turn-on by more fails the
-row until ``make model_params`` is run again. On the old fit the row read
-53.8 % (3.870 against 8.385 us, extracted core) in ``signoff sim
-signoff/gisvane.toml model --corner typ --samples 0`` on commit 17e311b.
+header names and prints its turn-on. Its first version compared it with the
+enable deck's turn-on, which the fit is made from, so on a fresh fit that
+row read 0.002 % by construction. It now compares it with the static
+turn-on of the burst deck, a transient of the whole top from the off state
+that no fit uses. The row model_committed_turn_on holds the difference to
+5 %, which is 0.42 us at typical and under a tenth of the spread over the
+corners (7.495 to 12.239 us), so a circuit change that moves the turn-on by
+more fails the row until ``make model_params`` is run again. In ``signoff
+sim signoff/gisvane.toml model --corner typ --samples 0`` on commit 17e311b
+(extracted core) the old fit turned on in 3.870 us against 8.385 us from
+the enable deck (53.8 %) and 8.395 us from the burst deck (53.9 %).
 ``make model_params`` copies that run's fit into model/ (commit 3a4b8d2):
 t_delay 3.185 us and tau 1.129 us, a turn-on of 8.385 us, and gains 0.02 to
 0.04 dB lower than the old file's. A design run of the same bench on
-3a4b8d2 read 0.002 % (8.385 against 8.385 us), and wrote the same fit.
+3a4b8d2 wrote the same fit, and its burst deck read 8.395 us, 0.12 % from
+the committed fit.
 The long records (``make records``) and their plots in the datasheet still
 come from the fit of a2c9775, and name that run.

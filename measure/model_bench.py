@@ -362,8 +362,10 @@ def burst_comparison(folder, parameters):
 
 
 def committed_fit(folder, vdd, transistor_turn_on):
-    """The committed fit's turn-on at code 3 against the transistors', printed only at the corner
-    that the fit names, since it stands for that corner alone."""
+    """The committed fit's turn-on at code 3 against the transistors' static turn-on in the burst
+    deck, which no fit uses, printed only at the corner that the fit names, since it stands for
+    that corner alone. Against the enable deck that it was fitted to, a fresh fit would agree
+    by construction."""
     path = ROOT / COMMITTED_FIT
     if not path.is_file():
         raise MeasureError(f"no committed fit {COMMITTED_FIT}")
@@ -471,7 +473,6 @@ def figures(folder, vdd):
     result["model_vdd_sensitivity_db_per_v"] = (model_fit.db(model_high) - model_fit.db(model_low)) / (v_high - v_low)
     result["transistor_turn_on_us"] = transistor["turn_on"] * 1e6
     result["model_turn_on_us"] = model_turn_on * 1e6
-    result.update(committed_fit(folder, vdd, transistor["turn_on"]))
     result["off_current_ua"] = transistor["off_current"] * 1e6
     result["split_coupling_db"] = transistor["split_coupling_db"]
 
@@ -492,6 +493,7 @@ def figures(folder, vdd):
 
     # burst mode on transistors, and the model through the same burst
     result.update(burst_comparison(folder, parameters))
+    result.update(committed_fit(folder, vdd, result["en_turn_on_us"] * 1e-6))
     return result
 
 

@@ -135,7 +135,7 @@ in frequency.
 | model | model gain at the far end of the supply range against the transistors there, code 3 | 0.021 dB | 0.006 dB | 0.052 dB (fast_cold) | at most 0.5 dB |
 | model | model output at the transistors' code-0 1 dB input, error | 1.08 dB | 0.32 dB | 1.08 dB (slow_cold) | printed |
 | model | supply current within 1% of final after en, code 3 (model bench design runs on commit 17e311b, every column) | 8.269 us | 8.385 us | 12.239 us (slow_cold) | printed |
-| model | turn-on of the committed typical fit (model/params_typ.txt) against the transistors' (model bench design run on commit 3a4b8d2) | | 0.002 % | typical only | at most 5 % |
+| model | turn-on of the committed typical fit (model/params_typ.txt) against the transistors' static turn-on in the burst deck, which no fit uses: 8.385 against 8.395 us (model bench design run on commit 3a4b8d2) | | 0.12 % | typical only | at most 5 % |
 | logic_bench | failed checks in Icarus and Verilator (the model with the control RTL, fitted at typ, and the sequencer bench on the kit's cell models), unknown outputs in the reset test | | 0, 0 | no corners | 0 and 0 |
 | logic_flow | worst setup, hold, recovery and removal slack at slow and fast with 5% derate, router violations (routed control top with clk at 16 MHz, kit cells; `flow/run.sh` on commit b85292c) | | 10.468, 0.119, 60.495, 0.264 ns, 0 | no corners | at least 0 each, 0 |
 
