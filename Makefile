@@ -95,12 +95,16 @@ signoff:
 
 # design runs outside CI: the supply tone by path, and the crossings of the
 # specification's ranges, each in its own folder under build/
-.PHONY: supply_split crossings
+.PHONY: supply_split crossings max_input
 CROSSINGS := fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
 COUPLING := typ_k05,typ_k07,slow_hot_k05,slow_hot_k07,slow_cold_k05,slow_cold_k07,fast_cold_k05,fast_cold_k07,typ,slow_hot,slow_cold,fast_cold
 
 supply_split: venv extract
 	signoff sim benches/design.toml supply_split --corner slow_cold --samples 0 --out build/supply_split
+
+# the compression bench with slow transistors at 1.32 V and -20 C, beyond the sign-off corners
+max_input: venv extract
+	signoff sim benches/design.toml compression --corner slow_cold_high --samples 0 --out build/max_input
 
 # signoff sim judges the typical-only rows at these corners too and exits 1, so
 # the second run goes whatever the first returns, and the recipe fails if either did

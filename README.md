@@ -253,6 +253,7 @@ make extract        # Magic's netlist of the core and the joined one, in build/e
 make layout_picture # doc/core_layout.png
 make supply_split   # supply tone by path at slow_cold (benches/design.toml, outside CI)
 make crossings      # every bench at the four crossings, and the four corners at k = 0.5 and 0.7
+make max_input      # compression bench at ss, 1.32 V, -20 C, slow passives (absolute maximum input)
                     # (benches/design.toml, outside CI)
 make model_params   # the model bench at typical, its fit copied to model/params_typ.txt
 make burst_plot     # one burst at typical from the model bench's burst deck, doc/burst_typ.png
