@@ -233,6 +233,16 @@ is -3.5 dBm at typical and -3.8 dBm at the worst corner
 (fast_cold). Up to the output
 1 dB point every drain stays inside its limit at every corner.
 
+These figures hold at the four sign-off corners, and they are no rating
+over the whole operating range. With slow transistors at 1.32 V and -20 C
+and slow passives (``make max_input`` on commit a7aca6a, extracted core,
+code 3), the stage-1 drains reach 1.5 V at -7.8 dBm, 1.9 dB above that
+crossing's input 1 dB point (-9.7 dBm; 8.0 dBm out, 18.6 dB small-signal
+gain), and 1.6 V, the value the lv model's own safe-operating check
+uses, at -5.9 dBm (from the same run's drain peaks). Up to its
+output 1 dB point the stage-1 drains peak at 1.41 V and the stage-2 drains
+at 2.17 V there, inside their limits.
+
 Supply rejection
 ----------------
 
@@ -582,6 +592,13 @@ output is zero while stage 2 is parked or no group is on. settled then also
 waits for the sequencer's ON state. model/burst_tb.sv runs one burst at a
 gain code and prints ready's delay after en and the gain's rise, settling
 and fall around tx.
+
+The model's burst logic leaves reset on a falling edge of en or burst, so a
+testbench drives en low from x with a statement at or after time 0, as at
+power-up. With en declared as 0 there is no such edge, and the sequencer
+stays unknown: a copy of model/burst_tb.sv with en declared as 0 ran in
+Icarus at code 3 and gave no output before tx fell. The chip's flip-flops
+reset on the level of their reset input and need no edge.
 
 The model bench (``measure/model_bench.py``, a command bench of
 signoff/gisvane.toml) does this at every corner. It runs these ngspice decks

@@ -460,6 +460,12 @@ read wrong.
      - medium
      - Fit regenerated; the model bench runs the committed fit at typical.
      - model_committed_turn_on row
+   * - DR54
+     - The absolute maximum input, stated from the sign-off corners, read as
+       a rating; slow transistors at 1.32 V and -20 C reach 1.5 V 4 dB lower.
+     - medium
+     - Datasheet gives that crossing's figure.
+     - make max_input (outside CI)
 
 The feed's review was made with the specification, the plan and the
 proposed netlists alone, by hand calculation and probe decks of the feed by
