@@ -237,7 +237,8 @@ sampled at the deck's carrier windows.
 | model | largest difference from the transistors in the windows after the first group step | 0.26 dB | 0.19 dB | 0.43 dB | 0.29 dB | printed |
 
 Two project rows are missed and listed in `signoff/pending`: vdd1 through
-the ramp and the group steps (with its attempts recorded in the row) and vb1
+the ramp and the group steps (its attempts recorded in signoff/attempts and
+named by the row) and vb1
 4 us after tx at typical and slow_hot. Why, and what was tried, is in
 doc/design_notes.rst.
 
