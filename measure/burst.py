@@ -206,10 +206,16 @@ def envelope3(time, difference, times, windows, measured):
     return points
 
 
-def measure(argv):
-    folder, path = locate(argv, "burst.txt")
+def read_run(folder, path):
+    """The burst deck's times, windows and waveforms."""
     times, windows = read_times(folder / "burst_times.txt")
-    time, (outp, outn, supply, vdd1, vb1, vb2, ready) = read_wrdata(path, 8, repeats=True)
+    time, waves = read_wrdata(path, 8, repeats=True)
+    return times, windows, time, waves
+
+
+def deck_figures(times, windows, time, waves):
+    """Every figure of the burst deck from its times, windows and waveforms."""
+    outp, outn, supply, vdd1, vb1, vb2, ready = waves
     order = ("t_static_en", "t_gain0", "t_static_off", "t_en", "t_tx", "t_tx_off", "t_tx0", "t_tx0_off")
     if not all(times[a] < times[b] for a, b in zip(order, order[1:])):
         raise MeasureError("burst_times.txt: the times are not in the order " + ", ".join(order))
@@ -275,6 +281,11 @@ def measure(argv):
         settled_at = window_centre(windows["final3"], measured) - t_tx
     figures["settling_us"] = settled_at * 1e6
     return figures
+
+
+def measure(argv):
+    folder, path = locate(argv, "burst.txt")
+    return deck_figures(*read_run(folder, path))
 
 
 if __name__ == "__main__":

@@ -331,9 +331,8 @@ def burst_run(folder, parameters, clk_start, t_en, t_tx, t_off, sample_times):
 def burst_comparison(folder, parameters):
     """The transistors' burst figures, and the model's burst against them at code 3."""
     run_folder = folder / "burst"
-    transistor = burst.measure([str(run_folder)])
-    times, windows = burst.read_times(run_folder / "burst_times.txt")
-    time, waves = read_wrdata(run_folder / "burst.txt", 8, repeats=True)
+    times, windows, time, waves = burst.read_run(run_folder, run_folder / "burst.txt")
+    transistor = burst.deck_figures(times, windows, time, waves)
     difference = waves[0] - waves[1]
     points = burst.envelope3(time, difference, times, windows, times["measured_cycles"])
 
