@@ -1130,3 +1130,33 @@ t_delay 3.185 us and tau 1.129 us, a turn-on of 8.385 us, and gains 0.02 to
 the committed fit.
 The long records (``make records``) and their plots in the datasheet still
 come from the fit of a2c9775, and name that run.
+
+Absolute maximum input beyond the sign-off corners
+--------------------------------------------------
+
+The datasheet gave the absolute maximum input from the compression bench
+at the four sign-off corners (-3.8 dBm at worst, fast_cold), which reads as
+a rating. Those corners pair slow transistors with 1.08 V only, and no
+crossing ran them at 1.32 V and cold. ``make max_input`` on commit
+a7aca6a (ss, 1.32 V, -20 C, wcs passives, extracted core) read -7.8 dBm.
+The datasheet now limits the corner figures to those corners and gives
+that run's figures.
+
+Attempt records of the vdd1 row
+-------------------------------
+
+The burst_vdd1 row carried its attempts as text in out_of_reach, but
+signoff reads each entry as a path to a record file, so the item printed as
+an error and not as an unmet row recorded as out of reach. The records now
+stand in signoff/attempts, one file an attempt. In the .ci/run of commit
+eb4656b the item reads as unmet and out of reach, and stays pending.
+
+The model's burst logic at time 0
+---------------------------------
+
+rtl/control.sv releases the sequencer's reset flip-flops on a falling edge
+of en and burst together, and the model runs that RTL. A copy of
+model/burst_tb.sv with en declared as 0 ran in Icarus at code 3 and gave no
+output before tx fell, since en never fell; the committed testbench drives
+en from x to 0 in its initial block and runs. The datasheet's Chip model
+section says how a testbench starts the model.
